@@ -1,0 +1,31 @@
+LUNET channel calibrating at 2.5 uA and reading a pulse train
+.include circuits/lunet_afe.spice
+.include benches/fixture.sp
+.include benches/lunet_logic.sp
+
+xdut pd ibias clk c5 c4 c3 c2 c1 c0 round done outp outn comp vdd 0 lunet_afe
+xfixture pd ibias outp outn 0 lunet_fixture
+xclocks clk rst_n 0 lunet_clocks
+xlogic clk rst_n comp c5 c4 c3 c2 c1 c0 round done vdd 0 lunet_logic
+vdd vdd 0 {vdd}
+iamb 0 pd 2.5u
+
+* LIGHT
+* Four 1 uA pulses of 400 ns, 1 us apart, then a slow ramp to 0.6 uA that finds the threshold.
+ilight 0 light pwl(0 0
++ 2.52u 0 2.522u 1u 2.92u 1u 2.922u 0
++ 3.52u 0 3.522u 1u 3.92u 1u 3.922u 0
++ 4.52u 0 4.522u 1u 4.92u 1u 4.922u 0
++ 5.52u 0 5.522u 1u 5.92u 1u 5.922u 0
++ 6.2u 0 8.2u 0.6u)
+vlight light pd 0
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(clk) v(comp) v(done) i(vlight)
+tran 0.5n 8.3u
+let vdiff = v(outp) - v(outn)
+let light = i(vlight)
+wrdata channel.txt v(clk) v(comp) v(done) light vdiff
+.endc
+.end

@@ -1,0 +1,21 @@
+LUNET supply power with the clock running
+.include circuits/lunet_afe.spice
+.include benches/fixture.sp
+.include benches/lunet_logic.sp
+
+xdut pd ibias clk c5 c4 c3 c2 c1 c0 round done outp outn comp vdd 0 lunet_afe
+xfixture pd ibias outp outn 0 lunet_fixture
+xclocks clk rst_n 0 lunet_clocks
+xlogic clk rst_n comp c5 c4 c3 c2 c1 c0 round done vdd 0 lunet_logic
+vdd vdd 0 {vdd}
+
+.control
+set num_threads=1
+save i(vdd) v(vdd)
+tran 0.5n 2.4u
+* Two clock periods after calibration, so the latch and the logic buffers count.
+meas tran supply avg i(vdd) from=2.0u to=2.2u
+let p_mw = -supply * v(vdd)[0] * 1e3
+echo "p_mw = $&p_mw"
+.endc
+.end

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was read against the specification before design work began, and each fault was worked
+as a concrete failing case. The table keeps each case, its severity, the fix taken into the design
+and the run that covers it. Runs named ``signoff sim BENCH`` are made with
+``signoff sim signoff/lunet.toml BENCH --corner CORNER``; ``make review`` runs the block benches at
+all five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A pfet_01v8 preamplifier pair needs about 1.37 V of Vsg plus its tail at ss_cold, more than
+       the post-amplifier drop and the follower leave, so the tail drops into triode.
+     - blocks offset and function
+     - pfet_01v8_lvt input pair. The drop plus the follower Vgs less the preamplifier Vsg stays
+       above 0.25 V at every corner.
+     - ``comparator`` and ``buffer`` benches at all five corners print each tail's Vsd
+       (``make review``).
+   * - R2
+     - With Rf of 13 kOhm, a follower on the substrate and a gm-set post-amplifier gain, the
+       transimpedance falls to 88.6 to 90.0 dBOhm at the fast corners.
+     - blocks transimpedance
+     - Rf of 14 kOhm, post-amplifier gain of 3.5, followers with the body on the source.
+     - ``ac`` row at every corner. ``postamp`` and ``buffer`` benches print the gains at all five
+       corners.
+   * - R3
+     - ``comp`` passed a kit inverter, so the search ran the wrong way, and bridges with default
+       levels never read 1.8 V logic as 1.
+     - blocks offset, time and function
+     - A kit buffer on ``comp``. One bridge threshold at half the corner's vdd, output at vdd,
+       100 ps delays.
+     - ``cal`` at tt without mismatch prints the final code at 0 and 4 uA.
+   * - R4
+     - With the comparator and the logic on one edge, the stored decision is 100 ns old and races
+       the logic clock.
+     - erodes time and offset
+     - The comparator decides on the falling edge, the logic registers ``comp`` on the rising
+       edge, so each used decision comes 150 ns after the code change.
+     - ``cal`` prints ``decision_ns``, from the first trial to the decision that is stored.
+       The logic bench with a comparator one edge late is not built yet.
+   * - R5
+     - Ambient 5 nA under a code boundary leaves the dark output 0.2 mV under the threshold, so
+       noise reads a third of dark samples as light.
+     - erodes function in silicon
+     - ``done`` raises the threshold by 15 mV through an imbalance current in the preamplifier.
+     - ``channel`` prints the dark margin from a slow light ramp after the pulses, and ``noise``
+       prints the output rms that it is held against.
+   * - R6
+     - A Cf for a Butterworth response at typical limits the bandwidth at ss_hot to about 24 MHz.
+     - erodes bandwidth
+     - GBW of 200 MHz loaded, Cf of about 0.3 pF sized for phase margin at ff_cold.
+     - ``ac`` at ss_hot and ``loop`` at ff_cold and ff_hot, in the rows at every corner.
+   * - R7
+     - At ss_cold and 4 uA a search that stops on the dark side leaves -12.7 mV or worse.
+     - erodes offset
+     - A half-unit rounding cell on the dummy side during the search, moved to the signal side
+       at ``done``.
+     - ``cal`` at ss_cold, 4 uA, ten seeds, prints the final code and ``step_mv``.
+   * - R8
+     - The DAC range had 3% of headroom for a 4 sigma offset at ff_cold and 4 uA.
+     - erodes offset
+     - Iu of 90 nA (5.67 uA of range) from a reference of the same unit devices. The plain
+       search reaches 0 and 63 by itself.
+     - ``dac`` bench prints 63 Iu at all five corners. The all-light and all-dark logic cases
+       and the ff_cold run with 1.2 uA of added offset are not built yet.
+   * - R9
+     - The nfet_01v8 flicker noise of four input devices and undercounted op-amp and
+       post-amplifier noise give 3.4 pA/rtHz at ff_hot.
+     - blocks noise
+     - lvt input pairs in the op-amps and the post-amplifier, flicker in every budget line.
+     - ``noise`` row at every corner, with each device's share printed. ``tia`` bench at ff_hot
+       and ss_hot.
+   * - R10
+     - The whole run takes about 181 CPU minutes only if each cal transient stays under one CPU
+       minute.
+     - minor
+     - The cap is kept.
+     - CI prints each bench's CPU time, and the README records the run's time.
+   * - S1
+     - The loop bench opens each loop at the op-amp output. Once lunet_tia is extracted, the
+       op-amp output and the output end of Rf and Cf are one net inside the drawn block, so no
+       outside bench can open it.
+     - blocks phase margin after layout
+     - lunet_tia has separate pins for each op-amp output and the output end of its Rf and Cf.
+       They are joined only in lunet_afe, and ``lunet_afe_open`` leaves them apart for the bench.
+     - ``loop`` instantiates ``lunet_afe_open`` and breaks each loop between the two pins.

@@ -1,0 +1,298 @@
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+BENCHES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches")
+sys.path.insert(0, BENCHES)
+
+import channel_errors  # noqa: E402
+import loop_margin  # noqa: E402
+import noise_shares  # noqa: E402
+import wrdata  # noqa: E402
+
+
+def run(script, folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=folder)
+    return subprocess.run([sys.executable, os.path.join(BENCHES, script), *arguments], env=environment, capture_output=True, text=True)
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name.strip()] = float(value)
+    return found
+
+
+# LOOP MARGIN
+def two_pole(frequency, gain, first_pole, second_pole):
+    s = 1j * frequency
+    return gain / ((1 + s / first_pole) * (1 + s / second_pole))
+
+
+def injections(amplifier, driver_resistance=1e3, load_resistance=3e3):
+    """Voltage and current runs of Tian's method around an amplifier of gain -amplifier with a resistive driver and load."""
+    load_voltage = 1 / (1 + amplifier + driver_resistance / load_resistance)
+    driver_voltage = load_voltage - 1
+    node = 1 / ((1 + amplifier) / driver_resistance + 1 / load_resistance)
+    return driver_voltage, load_voltage, -node / load_resistance
+
+
+def write_loop(folder, half, amplifiers, frequencies):
+    with open(os.path.join(folder, f"loop_{half}_voltage.txt"), "w") as voltage, open(os.path.join(folder, f"loop_{half}_current.txt"), "w") as current:
+        for frequency, amplifier in zip(frequencies, amplifiers):
+            driver, load, source = injections(amplifier)
+            voltage.write(f"{frequency} {driver.real} {driver.imag} {frequency} {load.real} {load.imag}\n")
+            current.write(f"{frequency} {source.real} {source.imag}\n")
+
+
+def sweep():
+    return [10 ** (3 + index / 50) for index in range(301)]
+
+
+def expected_margin(gain, first_pole, second_pole, load_share=0.75):
+    """Crossover and margin of load_share * gain / ((1 + s/p1)(1 + s/p2)), by bisection."""
+    low, high = first_pole, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(middle, gain * load_share, first_pole, second_pole)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 - math.degrees(math.atan(low / first_pole) + math.atan(low / second_pole))
+
+
+class LoopMargin(unittest.TestCase):
+    def test_known_loop_gain(self):
+        driver, load, source = injections(10.0)
+        self.assertAlmostEqual(abs(loop_margin.loop_gain(driver, load, source)), 7.5, places=9)
+
+    def test_two_pole_margin(self):
+        frequencies = sweep()
+        gains = [0.75 * two_pole(f, 1e4, 1e4, 3e7) for f in frequencies]
+        crossover, margin = loop_margin.margin(frequencies, gains)
+        expected_crossover, expected = expected_margin(1e4, 1e4, 3e7)
+        self.assertAlmostEqual(margin, expected, delta=0.5)
+        self.assertAlmostEqual(crossover / expected_crossover, 1, delta=0.01)
+
+    def test_double_gain_moves_margin(self):
+        frequencies = sweep()
+        _, single = loop_margin.margin(frequencies, [two_pole(f, 1e4, 1e4, 3e7) for f in frequencies])
+        _, double = loop_margin.margin(frequencies, [two_pole(f, 2e4, 1e4, 3e7) for f in frequencies])
+        self.assertGreater(single - double, 8)
+
+    def test_positive_feedback_has_no_margin(self):
+        frequencies = sweep()
+        with self.assertRaises(ValueError):
+            loop_margin.margin(frequencies, [-two_pole(f, 1e4, 1e4, 3e7) for f in frequencies])
+        with self.assertRaises(ValueError):
+            loop_margin.margin(frequencies, [two_pole(f, 1e4, 1e4, 3e7) * 1e-5 for f in frequencies])
+
+    def test_lower_half_is_reported_in_both_orders(self):
+        frequencies = sweep()
+        for low_half in ("p", "n"):
+            with tempfile.TemporaryDirectory() as folder:
+                for half in ("p", "n"):
+                    second_pole = 1.5e7 if half == low_half else 6e7
+                    write_loop(folder, half, [two_pole(f, 1e4, 1e4, second_pole) for f in frequencies], frequencies)
+                result = run("loop_margin.py", folder)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                found = figures(result.stdout)
+                self.assertEqual(found["pm_deg"], found[f"pm_{low_half}_deg"])
+                other = "n" if low_half == "p" else "p"
+                self.assertLess(found["pm_deg"], found[f"pm_{other}_deg"] - 5)
+
+    def test_missing_half_fails(self):
+        frequencies = sweep()
+        with tempfile.TemporaryDirectory() as folder:
+            write_loop(folder, "p", [two_pole(f, 1e4, 1e4, 3e7) for f in frequencies], frequencies)
+            result = run("loop_margin.py", folder)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("pm_deg", result.stdout)
+
+    def test_garbled_file_fails(self):
+        frequencies = sweep()
+        with tempfile.TemporaryDirectory() as folder:
+            for half in ("p", "n"):
+                write_loop(folder, half, [two_pole(f, 1e4, 1e4, 3e7) for f in frequencies], frequencies)
+            with open(os.path.join(folder, "loop_n_current.txt"), "a") as handle:
+                handle.write("1e9 nan-ish 0\n")
+            result = run("loop_margin.py", folder)
+            self.assertNotEqual(result.returncode, 0)
+
+
+# CHANNEL ERRORS
+PERIOD = 100e-9
+STEP = 1e-9
+
+
+class Channel:
+    """Synthetic channel record: clock, comp, done, light and output difference."""
+
+    def __init__(self, vdd=1.8, offset=0.0, threshold=0.015, zt=47e3, wrong=()):
+        self.vdd, self.offset, self.threshold, self.zt, self.wrong = vdd, offset, threshold, zt, set(wrong)
+        self.pulses = [(2.52e-6 + index * 1e-6, 2.92e-6 + index * 1e-6) for index in range(4)]
+        self.ramp = (6.2e-6, 8.2e-6, 0.6e-6)
+
+    def light(self, moment):
+        if any(start <= moment < end for start, end in self.pulses):
+            return 1e-6
+        start, end, top = self.ramp
+        return top * min(max((moment - start) / (end - start), 0), 1)
+
+    def difference(self, moment):
+        return self.offset + self.zt * self.light(moment)
+
+    def record(self):
+        times = [index * STEP for index in range(int(8.4e-6 / STEP))]
+        clock = [self.vdd if (moment % PERIOD) < PERIOD / 2 else 0.0 for moment in times]
+        done = [self.vdd if moment > 1.85e-6 else 0.0 for moment in times]
+        comp, state, fall = [], 0.0, 0
+        for index, moment in enumerate(times):
+            if index and clock[index - 1] > 0 and clock[index] == 0:
+                fall += 1
+                decided = self.difference(moment) > (self.threshold if moment > 1.85e-6 else 0)
+                state = self.vdd if decided != (fall in self.wrong) else 0.0
+            comp.append(state)
+        return times, clock, comp, done, [self.light(moment) for moment in times], [self.difference(moment) for moment in times]
+
+    def write(self, folder):
+        columns = self.record()
+        with open(os.path.join(folder, "channel.txt"), "w") as handle:
+            for row in zip(*columns):
+                handle.write(" ".join(f"{row[0]:.6e} {value:.6e}" for value in row[1:]) + "\n")
+
+
+class ChannelErrors(unittest.TestCase):
+    def judge(self, channel):
+        with tempfile.TemporaryDirectory() as folder:
+            channel.write(folder)
+            result = run("channel_errors.py", folder, "1e-6", "6.2e-6")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return figures(result.stdout)
+
+    def test_clean_channel(self):
+        found = self.judge(Channel(offset=-0.002))
+        self.assertEqual(found["errors"], 0)
+        self.assertGreater(found["samples"], 30)
+        self.assertAlmostEqual(found["dark_mv"], -2.0, delta=0.01)
+        # the ramp rises 14.1 mV a clock, so the first light decision lies within one clock above 15 mV
+        self.assertGreaterEqual(found["dark_margin_mv"], 17.0)
+        self.assertLess(found["dark_margin_mv"], 17.0 + 14.2)
+
+    def test_margin_follows_threshold(self):
+        low = self.judge(Channel(threshold=0.010))["dark_margin_mv"]
+        high = self.judge(Channel(threshold=0.020))["dark_margin_mv"]
+        self.assertGreater(high, low)
+        self.assertLess(low, 10 + 14.2)
+
+    def test_wrong_samples_are_counted(self):
+        # fall 25 is a dark decision and fall 28 a light one, neither the first after an edge
+        found = self.judge(Channel(wrong=(25, 28)))
+        self.assertEqual(found["errors"], 2)
+
+    def test_first_sample_after_an_edge_is_excused(self):
+        clean = self.judge(Channel())
+        channel = Channel()
+        first_after_edge = next(index for index in range(1, 100) if (index * PERIOD) > channel.pulses[0][0])
+        found = self.judge(Channel(wrong=(first_after_edge,)))
+        self.assertEqual(found["errors"], 0)
+        self.assertEqual(found["samples"], clean["samples"])
+
+    def test_offset_on_light_side_gives_errors(self):
+        found = self.judge(Channel(offset=0.020))
+        self.assertGreater(found["errors"], 5)
+
+    def test_missing_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = run("channel_errors.py", folder, "1e-6", "6.2e-6")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("errors", result.stdout)
+
+    def test_garbled_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Channel().write(folder)
+            with open(os.path.join(folder, "channel.txt"), "a") as handle:
+                handle.write("8.5e-06 1.8 8.5e-06\n")
+            result = run("channel_errors.py", folder, "1e-6", "6.2e-6")
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_no_light_decision_on_ramp_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Channel(threshold=0.5).write(folder)
+            result = run("channel_errors.py", folder, "1e-6", "6.2e-6")
+        self.assertNotEqual(result.returncode, 0)
+
+
+# NOISE SHARES
+class NoiseShares(unittest.TestCase):
+    TOTALS = """onoise_total = 5.0e-04
+onoise_total_m.xdut.xcore.xtia.x1.xm1.msky130_fd_pr__nfet_01v8_lvt = 3.0e-04
+onoise_total_m.xdut.xcore.xtia.x1.xm1.msky130_fd_pr__nfet_01v8_lvt_1overf = 2.0e-04
+onoise_total_m.xdut.xcore.xtia.x1.xm1.msky130_fd_pr__nfet_01v8_lvt_id = 2.2e-04
+onoise_total_r.xdut.xcore.xtia.xr1.rbody = 4.0e-04
+"""
+
+    DOTTED = """onoise_total = 5.0e-04
+onoise_total.m.xdut.xcore.xtia.x1.xm1.msky130_fd_pr__nfet_01v8_lvt = 4.0e-04
+onoise_total.m.xdut.xcore.xtia.x1.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf = 3.0e-04
+onoise_total.m.xdut.xcore.xtia.x1.xm1.msky130_fd_pr__nfet_01v8_lvt.id = 2.6e-04
+onoise_total_r.xdut.xcore.xtia.xr1.rbody = 3.0e-04
+"""
+
+    def test_shares_of_power(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "noise_totals.txt")
+            with open(path, "w") as handle:
+                handle.write(self.TOTALS)
+            ranked = noise_shares.shares(noise_shares.read_totals(path))
+        self.assertEqual([name for name, _ in ranked], ["xtia.xr1", "xtia.x1.xm1"])
+        self.assertAlmostEqual(ranked[0][1], 0.64)
+        self.assertAlmostEqual(ranked[1][1], 0.36)
+
+    def test_dotted_parts_are_not_counted_twice(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "noise_totals.txt"), "w") as handle:
+                handle.write(self.DOTTED)
+            result = run("noise_shares.py", folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = result.stdout.splitlines()
+        self.assertIn("64.0 % xtia.x1.xm1", lines[0])
+        self.assertIn("36.0 % xtia.xr1", lines[1])
+        self.assertIn("100.0 % in all", lines[-1])
+
+    def test_missing_total_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "noise_totals.txt"), "w") as handle:
+                handle.write(self.TOTALS.splitlines(True)[1])
+            self.assertNotEqual(run("noise_shares.py", folder).returncode, 0)
+            os.remove(os.path.join(folder, "noise_totals.txt"))
+            self.assertNotEqual(run("noise_shares.py", folder).returncode, 0)
+
+
+# WRDATA
+class Reader(unittest.TestCase):
+    def test_uneven_rows_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "data.txt")
+            with open(path, "w") as handle:
+                handle.write("1 2\n3 4\n5\n")
+            with self.assertRaises(ValueError):
+                wrdata.read_rows(path)
+
+    def test_wrong_vector_count_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "data.txt")
+            with open(path, "w") as handle:
+                handle.write("1 2 1 3\n2 4 2 5\n")
+            self.assertEqual(wrdata.real_vectors(path, 2)[1], [[2.0, 4.0], [3.0, 5.0]])
+            with self.assertRaises(ValueError):
+                wrdata.real_vectors(path, 3)
+
+
+if __name__ == "__main__":
+    unittest.main()
