@@ -1,14 +1,14 @@
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic sim test unit signoff review clean
+.PHONY: all logic sim test unit signoff cputime review clean
 
 all: logic
 
 # LOGIC
 build/lunet_cal.vvp: rtl/lunet_cal.sv rtl/lunet_cal_cosim.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ rtl/lunet_cal_cosim.sv rtl/lunet_cal.sv
+	iverilog -g2012 -Wall -s lunet_cal_cosim -o $@ rtl/lunet_cal_cosim.sv rtl/lunet_cal.sv
 
 logic: build/lunet_cal.vvp
 
@@ -17,13 +17,21 @@ sim: logic
 	signoff sim signoff/lunet.toml channel --corner tt
 
 # WHAT CI RUNS
-test: logic unit signoff
+test: logic unit signoff cputime
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 signoff: logic
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# CPU TIME OF EACH CHANNEL BENCH
+# One run of each at tt, without mismatch; the cal row runs 100 of these.
+cputime: logic
+	@for bench in ac loop noise power channel; do \
+	  /usr/bin/time -f "cpu_s $$bench %U" signoff sim signoff/lunet.toml $$bench --corner tt --samples 0 >/dev/null || exit 1; \
+	done
+	@/usr/bin/time -f "cpu_s cal %U" signoff sim signoff/lunet.toml cal --corner tt --samples 0 --at iamb=4e-6 >/dev/null
 
 # DESIGN REVIEW RUNS
 review: logic

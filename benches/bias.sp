@@ -6,7 +6,7 @@ vop_p op_p 0 0.7
 vop_n op_n 0 0.7
 vpost post 0 0.7
 vbuf buf 0 0.7
-vcomp vdd comp 0.8
+vcomp vdd comp 1.3
 vdac dac 0 0.7
 
 .control

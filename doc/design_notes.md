@@ -1,0 +1,54 @@
+# Design notes
+
+Each note is a design failure met while building the channel, with its cause and fix. Figures are
+from the schematic and name the bench and corner of the run (`signoff sim signoff/lunet.toml BENCH
+--corner CORNER`), or say that they came from a scratch run outside the benches.
+
+## lunet_opamp and lunet_tia
+
+- **Op-amp noise over budget.** The first cut had a 200 uA tail and en of about 5 nV/rtHz at tt.
+  The kit's lvt device shows an excess noise factor of about 1.4 (1.5 at ff_hot) at every length
+  tried, and the plan's conversion from en to input current left out the en/Rf term (0.33
+  pA/rtHz a half at ff_hot). The tail went to 640 uA with a 240/0.35 pair, which gives 4.2
+  nV/rtHz at 125 C (`opamp`, ss_hot and ff_hot). Each op-amp now draws 817 uA against the plan's
+  320 uA, and the channel draws 3.9 mW (`power`, tt).
+- **Phase margin at ff_hot, not ff_cold.** With Cf of 0.3 pF the first cut gave 47 degrees at tt
+  and 40 at ff_cold. At ff_hot Rf·Cf is lowest while weak-inversion gm, and with it the GBW,
+  falls with temperature, so ff_hot is the worst corner. PMOS lengths went to 0.5 um (lower
+  mirror pole and first-stage load), the output stage to 200 uA, Rz to 1.7 kOhm (its zero now
+  sits near the loop crossover in the left half plane) and Cc to 1.17 pF. The TIA alone then
+  holds 61.9 degrees at ff_hot and 14 dB or more of gain margin at every corner (`tia`).
+  A longer Rz, or PMOS L of 1 um, gives a flat 0 dB stretch in the loop gain at ss_cold, so the
+  crossover jumps to about 300 MHz and the gain margin falls under 10 dB.
+- **Open-loop gain under 60 dB.** A0 is 51.7 to 56.7 dB (`opamp`, all corners). L = 0.6 um on
+  the PMOS gained about 3 dB and L = 1 um brought back the ss_cold problem, so L = 0.5 um stays.
+  The loop gain at 100 kHz is still about 50 dB, so the transimpedance error is under 0.3%.
+- **Input capacitance.** Each op-amp input adds about 195 fF (scratch run of `opamp`, tt),
+  against 60 fF in the plan. It is counted in every TIA and channel figure.
+- **Not unity-gain stable.** The op-amp is compensated for the TIA noise gain of about five. The
+  TIA with only 0.11 pF on its input (no photodiode) keeps 35 degrees at ss_cold (scratch run).
+
+## lunet_dac
+
+- **Sink noise.** Five series 16 um devices gave gm/Id of 4.6 and 0.71 pA/rtHz below 100 kHz,
+  but 1.74 pA/rtHz integrated at ff_hot against a budget of 0.7. The kit's models stop at
+  L = 20 um, and in a series stack the inner nodes are shorted by gate capacitance at high
+  frequency, so the drain-end device's noise takes over. The units became small lvt devices in
+  weak inversion over res_high_po degeneration of about 0.35 V, which gives 0.50 to 0.66 pA/rtHz
+  (`dac`, all corners).
+- **Settling.** With the steering gates driven from the cascode rail, each code change left a
+  20 nA error 150 ns later (scratch run, step 52 to 50, tt). The drivers drew their gate charge
+  from ibn and pulled the sink bias down. The switches now sit below the cascodes, whose gates
+  stay still, and the drivers run from vdd.
+- **Input capacitance.** An open switch leaves its cascode conducting at zero current, so the
+  whole channel of group 5 hung on sig (62 fF at ss_hot). The cascodes are now 0.105 um wide a
+  unit, which gives 7 to 10 fF (`dac`, all corners).
+- **Step matching.** Step errors reached 0.43 LSB with mismatch while group 5 and the reference
+  each had a single resistor segment. They now use arrays of 4 x 4 and 2 x 4 segments, and the
+  worst step error over eight seeds at tt is 0.36 LSB (scratch run).
+- **Half cell.** Doubling L gave 0.54 units. Halving W gives 0.50.
+- **Iu over corners.** The bias block first made the DAC current with a PMOS of another width than
+  its diode, so Iu ran from 85.6 nA (ss_hot) to 94.1 nA (ff_cold) (`dac`). The DAC output is now
+  two of the diode's seven fingers, 2.83 uA at every corner (`bias`, tt, ss_hot, ff_cold).
+- **Trapezoidal ringing.** Ringing in the source currents flipped decisions in `logic_dac`, so that
+  bench integrates with gear.
