@@ -1,7 +1,7 @@
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic sim test unit signoff cputime review clean
+.PHONY: all logic sim test unit signoff cputime review range plots clean
 
 all: logic
 
@@ -40,6 +40,15 @@ review: logic
 	    signoff sim signoff/lunet.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# DAC RANGE
+# ff_cold, 4 uA of ambient and 1.2 uA more for a 4 sigma offset, without mismatch.
+range: logic
+	signoff sim signoff/lunet.toml cal --corner ff_cold --samples 0 --at iamb=5.2e-6
+
+# DATASHEET PLOTS
+plots: logic
+	python3 doc/plots.py
 
 clean:
 	rm -rf build

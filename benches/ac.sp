@@ -21,5 +21,6 @@ echo "bw_mhz = $&bw_mhz"
 meas ac peak_db max zdb
 let peaking_db = peak_db - zt_dbohm
 echo "peaking_db = $&peaking_db"
+wrdata ac.txt zdb
 .endc
 .end

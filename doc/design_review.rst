@@ -22,8 +22,8 @@ all five corners.
      - blocks offset and function
      - pfet_01v8_lvt input pair. The drop plus the follower Vgs less the preamplifier Vsg stays
        above 0.25 V at every corner.
-     - ``comparator`` and ``buffer`` benches at all five corners print each tail's Vsd
-       (``make review``).
+     - Rows ``preamp_tail_headroom`` and ``buffer_tail_headroom`` on the ``comparator`` bench
+       (buffer driving the comparator) at all five corners.
    * - R2
      - With Rf of 13 kOhm, a follower on the substrate and a gm-set post-amplifier gain, the
        transimpedance falls to 88.6 to 90.0 dBOhm at the fast corners.
@@ -51,8 +51,9 @@ all five corners.
        noise reads a third of dark samples as light.
      - erodes function in silicon
      - ``done`` raises the threshold by 15 mV through an imbalance current in the preamplifier.
-     - ``channel`` prints the dark margin from a slow light ramp after the pulses, and ``noise``
-       prints the output rms that it is held against.
+     - Row ``dark_margin`` on ``channel``, from a slow light ramp after the pulses, held against
+       five times the largest output rms that ``noise`` prints. Row ``threshold_step`` on
+       ``comparator``.
    * - R6
      - A Cf for a Butterworth response at typical limits the bandwidth at ss_hot to about 24 MHz.
      - erodes bandwidth
@@ -69,8 +70,9 @@ all five corners.
      - erodes offset
      - Iu of 90 nA (5.67 uA of range) from a reference of the same unit devices. The plain
        search reaches 0 and 63 by itself.
-     - ``dac`` bench prints 63 Iu at all five corners. The all-light and all-dark logic cases
-       and the ff_cold run with 1.2 uA of added offset are not built yet.
+     - Row ``dac_range`` on the ``dac`` bench at all five corners. ``make range`` runs cal at
+       ff_cold with 1.2 uA of added offset (code 61). The all-light and all-dark logic cases are
+       not built yet.
    * - R9
      - The nfet_01v8 flicker noise of four input devices and undercounted op-amp and
        post-amplifier noise give 3.4 pA/rtHz at ff_hot.
@@ -83,7 +85,8 @@ all five corners.
        minute.
      - minor
      - The cap is kept.
-     - CI prints each bench's CPU time, and the README records the run's time.
+     - ``make cputime`` (part of ``make test``) prints each channel bench's CPU time at tt, and
+       ``.ci/run`` prints the time of the whole test.
    * - S1
      - The loop bench opens each loop at the op-amp output. Once lunet_tia is extracted, the
        op-amp output and the output end of Rf and Cf are one net inside the drawn block, so no

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from wrdata import real_vectors  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+
+def simulate(bench, corner):
+    subprocess.run(["signoff", "sim", "signoff/lunet.toml", bench, "--corner", corner, "--samples", "0"], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    return os.path.join(ROOT, "build", "signoff", f"lunet.sim.{bench}", "spec", bench, corner)
+
+
+# TRANSIMPEDANCE
+def transimpedance():
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        frequency, (magnitude,) = real_vectors(os.path.join(simulate("ac", corner), "ac.txt"), 1)
+        axis.semilogx(frequency, magnitude, label=corner)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("outp - outn over pd current (dBOhm)")
+    axis.set_ylim(60, 100)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    axis.set_title("Transimpedance, schematic (ac bench)")
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "transimpedance.png"), dpi=90)
+
+
+# CALIBRATION AND PULSES
+def channel():
+    folder = simulate("channel", "tt")
+    time, (clock, comp, done, light, difference) = real_vectors(os.path.join(folder, "channel.txt"), 5)
+    microseconds = [moment * 1e6 for moment in time]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    upper.plot(microseconds, [value * 1e3 for value in difference], linewidth=0.8)
+    upper.set_ylabel("outp - outn (mV)")
+    upper.set_ylim(-60, 80)
+    upper.grid(True, alpha=0.3)
+    upper.set_title("Channel at tt, 2.5 uA ambient, schematic (channel bench)")
+    lower.plot(microseconds, [value * 1e6 for value in light], label="light pulse (uA)")
+    lower.plot(microseconds, [value / max(comp) + 1.5 for value in comp], label="comp")
+    lower.plot(microseconds, [value / max(done) + 3 for value in done], label="done")
+    lower.set_xlabel("Time (us)")
+    lower.set_yticks([])
+    lower.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "channel.png"), dpi=90)
+
+
+if __name__ == "__main__":
+    transimpedance()
+    channel()

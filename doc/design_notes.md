@@ -52,3 +52,38 @@ from the schematic and name the bench and corner of the run (`signoff sim signof
   two of the diode's seven fingers, 2.83 uA at every corner (`bias`, tt, ss_hot, ff_cold).
 - **Trapezoidal ringing.** Ringing in the source currents flipped decisions in `logic_dac`, so that
   bench integrates with gear.
+
+## lunet_postamp, lunet_buffer and lunet_comparator
+
+- **Post-amplifier gain low.** The first cut gave 3.39 at tt. The loads went from 16.1 to 16.6 um
+  long, which gives 3.50 (`postamp`, tt).
+- **Post-amplifier noise.** At ff_hot the first cut gave 10.85 nV/rtHz averaged to 20 MHz. The
+  tails went from L = 2 to L = 4 um, which gives 10.28 nV/rtHz, or 0.82 pA/rtHz through 12.6 kOhm
+  (`postamp`, ff_hot), still just over its 0.8 pA/rtHz budget. A wider pair does not help,
+  because the larger degeneration that holds the gain adds the same noise back. The channel's
+  noise row is met with room (`noise`, ff_hot, 2.36 pA/rtHz).
+- **Post-amplifier drop.** The load drop is 0.43 V at ss_cold and 0.48 V at ss_hot, over the
+  plan's 0.4 V, and the gain is 3.85 at ss_cold (`postamp`). The comparator tails keep 0.46 V or
+  more, so no headroom problem follows.
+- **Preamplifier in triode at ss_hot.** With 17.8 kOhm loads the input pair had 0.055 V of Vsd and
+  the step read 32 mV (`comparator`, ss_hot). The loads went to 14.4 kOhm and the followers from
+  10 to 20 um wide.
+- **Comparator hysteresis.** About 1 mV at ff_hot, because the SR latch loaded the two StrongARM
+  outputs differently according to its state. An inverter now sits on each latch output and the
+  SR latch is a NOR pair, and the hysteresis measures 0 (`comparator`, all corners).
+- **Comparator offset.** Sigma was 2.14 mV with one sample at 4.17 mV (scratch run, ten seeds, tt).
+  The preamplifier pair went from 120/1 to 160/1 and the latch inputs from 8/0.5 to 16/1, which
+  gives about 0.9 mV sigma (`comparator`, ten seeds at tt, ss_cold and ff_hot). The heavier input
+  took the buffer to 199.6 MHz at ss_hot, so the followers went from 20 to 30 um (221 MHz).
+- **NMOS StrongARM.** A PMOS StrongARM would need over 1 V of Vsg, and the preamplifier output
+  sits near 0.65 V, so the latch has lvt NMOS inputs.
+- **Threshold step.** The step is a 20 uA current that `done` steers into one source of the
+  degenerated preamplifier, so it is 20 uA times 750 Ohm whatever gm is and moves only with the
+  resistor corner (12.2 to 18.1 mV, `comparator`, all corners).
+
+## Channel
+
+- **vref above the plan.** The bias block's replica first ran at three times the post-amplifier's
+  current density, so vref was 0.96 V at tt (`bias`). The replica is now the post-amplifier input
+  at a tenth of its width and current, with 36 kOhm above it, which gives 0.94 V at tt, 1.02 V at
+  ss_cold and 0.85 V at ff_hot (`bias`), about 0.36 V over the post-amplifier tails.
