@@ -45,9 +45,15 @@ mismatch runs.
 | Power, mW (power) | at most 8 at tt | 3.89 | | | | |
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and
-its devices are silent in transient. The residual offset includes the comparator's offset, and
-over ten fixed mismatch seeds at each ambient current it stays within the figures of
-[doc/datasheet.md](doc/datasheet.md).
+its devices are silent in transient. The residual offset includes the comparator's offset.
+
+The mismatch rows come from `signoff run signoff/lunet.toml` in `.ci/run` on a clean clone of
+commit 14fb690 (schematic, ten fixed seeds, 473 s for the whole `make test` on 8 cores). Over
+every corner, both ambient currents and all seeds, the residual offset lies from -5.29 to
+5.45 mV (worst at ss_hot, 4 uA) and the calibration time is at most 1.5515 us. The comparator
+offset over its own ten seeds at tt lies from -0.93 to 1.48 mV. The same run met every other row
+of the table with the figures above, and left open only the parts in `signoff/pending`. More
+figures are in [doc/datasheet.md](doc/datasheet.md).
 
 ## Setting up and testing
 

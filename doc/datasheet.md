@@ -39,10 +39,11 @@ wire loads, no extraction) and names the bench that made it. Benches run with
 | Loop phase margin | loop, nominal | 82.1 degrees | 59.7 degrees (ff_hot) | at least 50 degrees |
 | Input noise, 1 kHz to 20 MHz, from .noise | noise, nominal | 1.89 pA/rtHz | 2.36 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
 | Output noise, rms | noise, nominal | 0.41 mV | 0.52 mV (ss_hot) | |
-| Residual offset, 0 and 4 uA | cal, mismatch | -2.73 to 4.94 mV | -5.18 to 5.27 mV (ss_cold) | within 15 mV |
+| Residual offset, 0 and 4 uA | cal, mismatch | -2.73 to 4.94 mV | -5.29 to 5.45 mV (all corners) | within 15 mV |
 | Calibration time from reset release | cal, mismatch | 1.551 us | 1.552 us (ss_cold, nominal) | at most 2 us |
 | DAC full scale, 63 Iu | dac, nominal | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
 | Comparator threshold step at done | comparator, nominal | 14.7 mV | 12.2 to 18.1 mV | 10 to 20 mV |
+| Comparator offset at the buffer output | comparator, mismatch at tt | -0.93 to 1.48 mV | | within 4 mV |
 | Supply power, clock running | power, nominal | 3.89 mW | | at most 8 mW at tt |
 
 The noise figure is the output noise from .noise, integrated from 1 kHz to 20 MHz, divided by the
@@ -53,8 +54,8 @@ resistors give about 60% of the output noise power at tt (noise bench, device sh
 The residual offset is the mean of outp - outn in the dark over 200 ns after `done`, so it
 includes the comparator's own offset. The mismatch spreads come from
 `signoff sim signoff/lunet.toml cal --corner tt` and `--corner ss_cold` (20 runs each, both
-ambient currents). The other corners were run nominal (README), and `signoff run` holds all
-five over the mismatch seeds in CI.
+ambient currents). The spread over all five corners is from `signoff run signoff/lunet.toml` in
+CI on commit 14fb690, where the worst run was ss_hot at 4 uA.
 
 ![Transimpedance over corners](transimpedance.png)
 
