@@ -44,7 +44,7 @@ all five corners.
      - erodes time and offset
      - The comparator decides on the falling edge, the logic registers ``comp`` on the rising
        edge, so each used decision comes 150 ns after the code change.
-     - ``cal`` prints ``decision_ns``, from the first trial to the decision that is stored.
+     - ``cal`` prints ``decision_ns``, from the first trial (bit 5) to the decision that is stored.
        The logic bench with a comparator one edge late is not built yet.
    * - R5
      - Ambient 5 nA under a code boundary leaves the dark output 0.2 mV under the threshold, so
