@@ -1,9 +1,10 @@
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic sim test unit signoff cputime review range plots clean
+.PHONY: all logic layout sim test unit signoff cputime review range plots clean
 
-all: logic
+all: logic layout
 
 # LOGIC
 build/lunet_cal.vvp: rtl/lunet_cal.sv rtl/lunet_cal_cosim.sv
@@ -12,17 +13,24 @@ build/lunet_cal.vvp: rtl/lunet_cal.sv rtl/lunet_cal_cosim.sv
 
 logic: build/lunet_cal.vvp
 
+# LAYOUT
+build/gds/lunet_tia.gds: layout/lunet_tia.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/lunet_tia.py $@
+
+layout: build/gds/lunet_tia.gds
+
 # MAIN JOB
 sim: logic
 	signoff sim signoff/lunet.toml channel --corner tt
 
 # WHAT CI RUNS
-test: logic unit signoff cputime
+test: logic layout unit signoff cputime
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: logic
+signoff: logic layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # CPU TIME OF EACH CHANNEL BENCH

@@ -10,8 +10,9 @@ vpark_dac ib_dac 0 0
 vpark_comp ib_comp vdd 0
 
 * INPUT LOADS
+.param cpd=1p
 iin 0 sum_p dc 0 ac 0
-cpd sum_p 0 1p
+cpd sum_p 0 {cpd}
 cdac_p sum_p 0 0.11p
 cdummy sum_n 0 1p
 cdac_n sum_n 0 0.11p
@@ -69,6 +70,7 @@ let pm_p_deg = 180 + phc_p
 let gm_p_db = -t180_p
 let fc_p_mhz = fc_p/1e6
 print t0_p_db fc_p_mhz pm_p_deg gm_p_db
+set pm_p_value = $&pm_p_deg
 alter @iloop_p[acmag] = 0
 
 alter @vloop_n[acmag] = 1
@@ -92,6 +94,10 @@ let gm_n_db = -t180_n
 let fc_n_mhz = fc_n/1e6
 print t0_n_db fc_n_mhz pm_n_deg gm_n_db
 alter @iloop_n[acmag] = 0
+let pm_p_copy = $pm_p_value
+let lower = pm_p_copy lt pm_n_deg
+let pm_deg = lower*pm_p_copy + (1 - lower)*pm_n_deg
+print pm_deg
 
 * NOISE
 * Both halves are equal, so the differential output carries twice the power of one half and vref drops out.
@@ -99,10 +105,7 @@ delete all
 noise v(fb_p, fb_n) iin dec 20 1k 20meg 1
 let scale = 1e12/(10^($ztdb/20)*sqrt(20e6 - 1e3)*sqrt(2))
 let in_pa_rthz = onoise_total*scale
-let in_pair_pa = sqrt(onoise_total.m.xtia.xop_p.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xtia.xop_p.xm2.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xtia.xop_n.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xtia.xop_n.xm2.msky130_fd_pr__nfet_01v8_lvt^2)*scale
-let in_mirror_pa = sqrt(onoise_total.m.xtia.xop_p.xp1.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xtia.xop_p.xp2.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xtia.xop_n.xp1.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xtia.xop_n.xp2.msky130_fd_pr__pfet_01v8_lvt^2)*scale
-let in_second_pa = sqrt(onoise_total.m.xtia.xop_p.xp3.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xtia.xop_n.xp3.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xtia.xop_p.xn2.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xtia.xop_n.xn2.msky130_fd_pr__nfet_01v8^2)*scale
-let in_rf_pa = sqrt(onoise_total_r.xtia.xrf_p1.rbody^2 + onoise_total_r.xtia.xrf_p1.rhead^2 + onoise_total_r.xtia.xrf_p2.rbody^2 + onoise_total_r.xtia.xrf_p2.rhead^2 + onoise_total_r.xtia.xrf_p3.rbody^2 + onoise_total_r.xtia.xrf_p3.rhead^2 + onoise_total_r.xtia.xrf_p4.rbody^2 + onoise_total_r.xtia.xrf_p4.rhead^2 + onoise_total_r.xtia.xrf_n1.rbody^2 + onoise_total_r.xtia.xrf_n1.rhead^2 + onoise_total_r.xtia.xrf_n2.rbody^2 + onoise_total_r.xtia.xrf_n2.rhead^2 + onoise_total_r.xtia.xrf_n3.rbody^2 + onoise_total_r.xtia.xrf_n3.rhead^2 + onoise_total_r.xtia.xrf_n4.rbody^2 + onoise_total_r.xtia.xrf_n4.rhead^2)*scale
-print in_pa_rthz in_pair_pa in_mirror_pa in_second_pa in_rf_pa
+print in_pa_rthz
+print all > noise_totals.txt
 .endc
 .end
