@@ -1,8 +1,9 @@
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CROSSED := ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout sim test unit signoff cputime review range plots clean
+.PHONY: all logic layout sim test unit signoff cputime review range crossed yield pdcap plots clean
 
 all: logic layout
 
@@ -53,6 +54,25 @@ review: logic
 # ff_cold, 4 uA of ambient and 1.2 uA more for a 4 sigma offset, without mismatch.
 range: logic
 	signoff sim signoff/lunet.toml cal --corner ff_cold --samples 0 --at iamb=5.2e-6
+
+# CROSSED CORNERS
+# Block benches and the short channel benches once at each crossing, then calibration at both ambients.
+crossed: logic layout
+	signoff sim crossed/lunet_crossed.toml bias opamp tia postamp buffer comparator dac ac loop noise \
+	  --corner $(CROSSED) --samples 0 -j 4 --out build/crossed/blocks
+	signoff sim crossed/lunet_crossed.toml cal --corner $(CROSSED) --samples 0 --at iamb=0,4e-6 -j 4 \
+	  --out build/crossed/cal
+
+# MISMATCH BEYOND THE CI SEEDS
+# Seed 1 draws samples 10001 to 10040, apart from the ten that CI runs.
+yield: logic layout
+	signoff sim signoff/lunet.toml cal --corner ss_hot,ff_hot --at iamb=0,4e-6 --samples 40 --seed 1 -j 4 \
+	  --out build/yield
+
+# PHOTODIODE CAPACITANCE FOR STABILITY
+pdcap: layout
+	signoff sim signoff/lunet.toml tia --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	  --at cpd=0,0.05p,0.1p,0.2p,0.3p,0.5p,1p,2p,5p,10p -j 4 --out build/pdcap
 
 # DATASHEET PLOTS
 plots: logic
