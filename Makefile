@@ -26,13 +26,20 @@ sim: logic
 	signoff sim signoff/lunet.toml channel --corner tt
 
 # WHAT CI RUNS
-test: logic layout unit signoff cputime
+test:
+	@for stage in logic layout unit signoff cputime; do \
+	  start=$$(date +%s); $(MAKE) --no-print-directory $$stage || exit 1; \
+	  echo "stage $$stage took $$(( $$(date +%s) - start )) s"; \
+	done
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 signoff: logic layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); signoff run $$config || status=1; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
 
 # CPU TIME OF EACH CHANNEL BENCH
 # One run of each at tt, without mismatch; the cal row runs 100 of these.
@@ -75,7 +82,7 @@ pdcap: layout
 	  --at cpd=0,0.05p,0.1p,0.2p,0.3p,0.5p,1p,2p,5p,10p -j 4 --out build/pdcap
 
 # DATASHEET PLOTS
-plots: logic
+plots: logic layout
 	python3 doc/plots.py
 
 clean:

@@ -31,7 +31,7 @@ def transimpedance():
     axis.set_ylim(60, 100)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
-    axis.set_title("Transimpedance, schematic (ac bench)")
+    axis.set_title("Transimpedance, extracted core (ac bench)")
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "transimpedance.png"), dpi=90)
 
@@ -46,7 +46,7 @@ def channel():
     upper.set_ylabel("outp - outn (mV)")
     upper.set_ylim(-60, 80)
     upper.grid(True, alpha=0.3)
-    upper.set_title("Channel at tt, 2.5 uA ambient, schematic (channel bench)")
+    upper.set_title("Channel at tt, 2.5 uA ambient, extracted core (channel bench)")
     lower.plot(microseconds, [value * 1e6 for value in light], label="light pulse (uA)")
     lower.plot(microseconds, [value / max(comp) + 1.5 for value in comp], label="comp")
     lower.plot(microseconds, [value / max(done) + 3 for value in done], label="done")
@@ -57,6 +57,20 @@ def channel():
     figure.savefig(os.path.join(ROOT, "doc", "channel.png"), dpi=90)
 
 
+# LAYOUT OF THE CORE
+def core_layout():
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(os.path.join(ROOT, "build", "gds", "lunet_tia.gds"), True)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.save_image(os.path.join(ROOT, "doc", "lunet_tia.png"), 560, 660)
+
+
 if __name__ == "__main__":
     transimpedance()
     channel()
+    core_layout()

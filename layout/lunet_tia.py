@@ -13,6 +13,7 @@ CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2
 METALS = ["li", "met1", "met2", "met3", "met4"]
 VIAS = ["mcon", "via1", "via2", "via3"]
 HEAD = 2.08  # poly beyond the resistor body at each end, under the 2 um contact slots
+ROW = 0.72  # second gate contact row beyond the first
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -74,8 +75,9 @@ def ring(cell, x1, y1, x2, y2, kind, width=0.41, metal=()):
 
 
 def transistors(cell, x0, y0, model, width, length, columns, gates):
-    """One diffusion strip. columns holds the net of each source or drain; gates holds (fingers, side, bar)
-    groups, side +1 contacting the gates above the strip and -1 below, bar joining them in poly."""
+    """One diffusion strip. columns holds the net of each source or drain; gates holds (fingers, side, bar, row)
+    groups, side +1 contacting the gates above the strip and -1 below, bar joining them in poly, and row 1
+    placing the contacts beyond those of row 0, so that these fingers can pass between another group's."""
     pitch = length + 0.29
     top = y0 + width
     x1 = x0 + (len(columns) - 1) * pitch + 0.29
@@ -91,38 +93,58 @@ def transistors(cell, x0, y0, model, width, length, columns, gates):
         cuts(cell, "mcon", x - 0.085, y0 + 0.15, x + 0.085, top - 0.15)
         rect(cell, "met1", x - 0.13, y0 + 0.09, x + 0.13, top - 0.09)
 
-    side_of = {finger: side for fingers, side, _ in gates for finger in fingers}
+    reach = {}
+    for fingers, side, _, row in gates:
+        for finger in fingers:
+            reach[finger, side] = max(reach.get((finger, side), 0.13), 0.5 + ROW * row)
     for finger in range(len(columns) - 1):
         left = x0 + 0.29 + finger * pitch
-        low = y0 - (0.5 if side_of[finger] < 0 else 0.13)
-        high = top + (0.5 if side_of[finger] > 0 else 0.13)
-        rect(cell, "poly", left, low, left + length, high)
+        rect(cell, "poly", left, y0 - reach.get((finger, -1), 0.13), left + length, top + reach.get((finger, 1), 0.13))
 
     def band(side, near, far):
         return (top + near, top + far) if side > 0 else (y0 - far, y0 - near)
 
-    for side in {side for _, side, _ in gates}:
-        rect(cell, "npc", x0, band(side, 0.15, 0.52)[0], x1, band(side, 0.15, 0.52)[1])
-    for fingers, side, bar in gates:
+    for side in {side for _, side, _, _ in gates}:
+        rows = max(row for _, other, _, row in gates if other == side)
+        low, high = band(side, 0.15, 0.52 + ROW * rows)
+        rect(cell, "npc", x0, low, x1, high)
+    for fingers, side, bar, row in gates:
+        shift = ROW * row
+        bar_low, bar_high = band(side, 0.13 + shift, 0.5 + shift)
+        cut_low, cut_high = band(side, 0.25 + shift, 0.42 + shift)
+        metal_low, metal_high = band(side, 0.22 + shift, 0.45 + shift)
         lefts = [x0 + 0.29 + finger * pitch for finger in fingers]
         start, end = lefts[0], lefts[-1] + length
         if bar:
-            rect(cell, "poly", start, band(side, 0.13, 0.5)[0], end, band(side, 0.13, 0.5)[1])
+            rect(cell, "poly", start, bar_low, end, bar_high)
         for left in lefts:
             centre = left + length / 2
             for layer in ("licon", "mcon"):
-                rect(cell, layer, centre - 0.085, band(side, 0.25, 0.42)[0], centre + 0.085, band(side, 0.25, 0.42)[1])
-        rect(cell, "li", start, band(side, 0.25, 0.42)[0], end, band(side, 0.25, 0.42)[1])
-        rect(cell, "met1", start, band(side, 0.22, 0.45)[0], end, band(side, 0.22, 0.45)[1])
+                rect(cell, layer, centre - 0.085, cut_low, centre + 0.085, cut_high)
+
+        # li only over runs of this group's own fingers, to keep it off the poly of the others
+        runs = [[fingers[0]]]
+        for finger in fingers[1:]:
+            if finger == runs[-1][-1] + 1:
+                runs[-1].append(finger)
+            else:
+                runs.append([finger])
+        for run in runs:
+            rect(cell, "li", x0 + 0.29 + run[0] * pitch, cut_low, x0 + 0.29 + run[-1] * pitch + length, cut_high)
+        rect(cell, "met1", start, metal_low, end, metal_high)
     return centres
 
 
-def gate_bar(centres, length, fingers, y0, width, side):
+def gate_bar(centres, length, fingers, y0, width, side, row=0):
     """x span and met1 y span of a gate group drawn by transistors()."""
     pitch = length + 0.29
     start = centres[0] + 0.145 + fingers[0] * pitch
     end = centres[0] + 0.145 + fingers[-1] * pitch + length
-    low, high = (y0 + width + 0.22, y0 + width + 0.45) if side > 0 else (y0 - 0.45, y0 - 0.22)
+    shift = ROW * row
+    if side > 0:
+        low, high = y0 + width + 0.22 + shift, y0 + width + 0.45 + shift
+    else:
+        low, high = y0 - 0.45 - shift, y0 - 0.22 - shift
     return start, end, low, high
 
 
@@ -163,15 +185,17 @@ def capacitor(cell, x1, y1, side):
 
 # OP-AMP
 # Local x = 0 is the edge that faces the mirror axis. Long nets run on met3 straps at fixed x:
-# sum (inn) 1.2, tail 2.8, mirror 28.0, out 30.75 and first 34.5. The bias gates meet on met2 at 39.65.
+# sum (inn) 1.2, tail 2.8, out 30.75 and first 34.5. The bias gates meet on met2 at 39.65.
+# The pair and its load sit side by side, so the mirror and first buses run straight across both.
 
 X0 = 4.5
 WIDTH = 41.0
-HEIGHT = 70.61
-BIAS = (27.5, 33.3, 39.1, 44.9)  # bottom of each diffusion strip
-PAIR = 51.9
-LOAD = 64.75
-STRAPS = {"sum": 1.2, "tail": 2.8, "mirror": 28.0, "out": 30.75, "first": 34.5}
+HEIGHT = 70.36
+BIAS = 27.5  # bottom of the bias strips
+PAIR = 46.9
+LOAD = PAIR + 14.0
+LOAD_X = 22.0
+STRAPS = {"sum": 1.2, "tail": 2.8, "out": 30.75, "first": 34.5}
 IBN = 39.65
 
 
@@ -186,6 +210,14 @@ def drop(cell, net, y, low="met2"):
     stack(cell, x - 0.25, y - half, x + 0.25, y + half, low, "met3")
 
 
+def units(pattern, nets):
+    """Columns of a strip built from units of two fingers around a shared drain."""
+    columns = [nets[""]]
+    for unit in pattern:
+        columns += [nets[unit], nets[""]]
+    return columns
+
+
 def opamp():
     cell = layout.create_cell("lunet_tia_opamp")
 
@@ -197,86 +229,95 @@ def opamp():
     stack(cell, 34.25, 22.7, 34.75, 23.7, "met1", "met3")
 
     # BIAS MIRROR
-    for y0 in BIAS:
-        if y0 == BIAS[-1]:
-            columns, net, start, end = ["ibn", "vss"] + ["out", "vss"] * 10, "out", X0, 31.25
-        else:
-            columns, net, start, end = ["vss"] + ["tail", "vss"] * (10 if y0 == BIAS[0] else 11), "tail", 2.4, None
+    # xn1 and xn2 share the top gate bar, and xn0 keeps its own 4 um strip beside them
+    tap(cell, 0.41, BIAS - 0.84, WIDTH - 0.41, BIAS - 0.34, "p", metal=True)
+    rect(cell, "met1", -0.5, BIAS - 0.84, 0.41, BIAS - 0.34)
+    strips = (
+        (X0, 16.0, ["vss"] + ["tail", "vss"] * 8, "tail", 2.4),
+        (27.0, 16.0, ["vss", "out"] * 3, "out", 27.0),
+        (35.5, 4.0, ["vss", "ibn"], None, None),
+    )
+    bars = {}
+    for x0, width, columns, net, start in strips:
         fingers = range(len(columns) - 1)
-        centres = transistors(cell, X0, y0, "nfet", 4.0, 1.0, columns, [(fingers, 1, True)])
-        bus(cell, centres, columns, net, y0 + 0.8, y0 + 3.2, start, end or centres[-1] + 0.145)
-        drop(cell, net, y0 + 2.0)
-
-        tap(cell, 0.41, y0 - 0.84, WIDTH - 0.41, y0 - 0.34, "p", metal=True)
-        rect(cell, "met1", -0.5, y0 - 0.84, 0.41, y0 - 0.34)
+        centres = transistors(cell, x0, BIAS, "nfet", width, 1.0, columns, [(fingers, 1, True, 0)])
+        if net:
+            bus(cell, centres, columns, net, BIAS + 7.4, BIAS + 8.6, start, centres[-1] + 0.145)
+            drop(cell, net, BIAS + 8.0)
         for x, name in zip(centres, columns):
             if name == "vss":
-                rect(cell, "met1", x - 0.13, y0 - 0.84, x + 0.13, y0 + 0.09)
-        start, end, low, high = gate_bar(centres, 1.0, fingers, y0, 4.0, 1)
-        if columns[0] == "ibn":
-            rect(cell, "met1", centres[0] - 0.13, y0 + 0.09, centres[0] + 0.13, high)
-            rect(cell, "met1", centres[0] - 0.13, low, start, high)
-        rect(cell, "met1", end, low, IBN + 0.25, high)
+                rect(cell, "met1", x - 0.13, BIAS - 0.84, x + 0.13, BIAS + 0.09)
+        left, _, low, high = gate_bar(centres, 1.0, fingers, BIAS, width, 1)
+        bars[low, high] = min(left, bars.get((low, high), left))
+        if columns[-1] == "ibn":
+            rect(cell, "met1", centres[-1] - 0.13, BIAS + 0.09, centres[-1] + 0.13, high)
+    for (low, high), left in bars.items():
+        rect(cell, "met1", left, low, IBN + 0.25, high)
         stack(cell, IBN - 0.25, (low + high) / 2 - 0.25, IBN + 0.25, (low + high) / 2 + 0.25, "met1", "met2")
-    rect(cell, "met2", IBN - 0.25, BIAS[0] + 4.05, IBN + 0.25, BIAS[-1] + 4.6)
-    strap(cell, "tail", BIAS[0] + 1.0, PAIR + 1.45)
+    rect(cell, "met2", IBN - 0.25, BIAS + 4.05, IBN + 0.25, BIAS + 16.6)
 
-    # A p-tap strip below the pair keeps its far edge within the 15 um that LU.2 allows
-    tap(cell, 0.41, PAIR - 2.0, WIDTH - 0.41, PAIR - 1.59, "p")
+    # A p-tap strip between the bias and the pair keeps every n-diffusion within the 15 um of LU.2
+    tap(cell, 0.41, PAIR - 2.2, WIDTH - 0.41, PAIR - 1.79, "p")
 
     # INPUT PAIR
-    # ABBA units of two fingers around a shared drain, symmetric about the centre of the strip
-    pattern = "ABBA" * 6
-    columns = ["tail"]
-    for unit in pattern:
-        columns += ["mirror" if unit == "A" else "first", "tail"]
+    # ABBA units of two fingers around a shared drain, symmetric about the centre of the strip. Each
+    # 20 um gate is contacted at both ends, inn on the inner rows and inp on the outer ones.
+    pattern = "ABBA" * 3
+    pair = units(pattern, {"": "tail", "A": "mirror", "B": "first"})
     inn = [finger for index, unit in enumerate(pattern) if unit == "A" for finger in (2 * index, 2 * index + 1)]
     inp = [finger for index, unit in enumerate(pattern) if unit == "B" for finger in (2 * index, 2 * index + 1)]
-    centres = transistors(cell, X0, PAIR, "nfet_lvt", 10.0, 0.35, columns, [(inn, 1, False), (inp, -1, False)])
-    end = centres[-1] + 0.145
-    bus(cell, centres, columns, "tail", PAIR + 0.6, PAIR + 1.8, 2.4, end)
-    bus(cell, centres, columns, "mirror", PAIR + 4.4, PAIR + 5.6, X0, end)
-    bus(cell, centres, columns, "first", PAIR + 8.2, PAIR + 9.4, X0, end)
-    drop(cell, "tail", PAIR + 1.2)
-    drop(cell, "mirror", PAIR + 5.0)
-    drop(cell, "first", PAIR + 8.8)
+    gates = [(inn, side, False, 0) for side in (1, -1)] + [(inp, side, False, 1) for side in (1, -1)]
+    pair_centres = transistors(cell, X0, PAIR, "nfet_lvt", 20.0, 0.35, pair, gates)
+    bus(cell, pair_centres, pair, "tail", PAIR + 5.0, PAIR + 6.2, 2.4, pair_centres[-1] + 0.145)
+    drop(cell, "tail", PAIR + 5.6)
+    strap(cell, "tail", BIAS + 7.75, PAIR + 5.85)
 
-    start, _, low, high = gate_bar(centres, 0.35, inn, PAIR, 10.0, 1)
-    rect(cell, "met1", STRAPS["sum"] - 0.25, low, start, high)
-    drop(cell, "sum", (low + high) / 2, "met1")
-    strap(cell, "sum", 0.0, (low + high) / 2 + 0.2)
-    start, _, low, high = gate_bar(centres, 0.35, inp, PAIR, 10.0, -1)
-    rect(cell, "met1", -0.5, low, start, high)
+    # inn rows drop to the sum strap, and inp rows meet outside the ring where the mirrored half joins them
+    spans = []
+    for side in (-1, 1):
+        start, _, low, high = gate_bar(pair_centres, 0.35, inn, PAIR, 20.0, side)
+        middle = (low + high) / 2
+        rect(cell, "met1", STRAPS["sum"] - 0.25, low, start, high)
+        drop(cell, "sum", middle, "met1")
+        start, _, low, high = gate_bar(pair_centres, 0.35, inp, PAIR, 20.0, side, 1)
+        rect(cell, "met1", -0.5, low, start, high)
+        spans += [low, high]
+    strap(cell, "sum", 0.0, middle + 0.2)
+    rect(cell, "met1", -0.5, min(spans), -0.1, max(spans))
 
     # LOAD AND OUTPUT DEVICES
-    pattern = "ABBA" * 4 + "C" * 5
-    nets = {"A": "mirror", "B": "first", "C": "out"}
-    columns = ["vdd"]
-    for unit in pattern:
-        columns += [nets[unit], "vdd"]
-    mirror, first = range(0, 32), range(32, 42)
-    centres = transistors(cell, X0, LOAD, "pfet_lvt", 3.6, 0.5, columns, [(mirror, -1, True), (first, -1, True)])
-    end = centres[-1] + 0.145
-    bus(cell, centres, columns, "mirror", LOAD + 0.35, LOAD + 1.55, X0, 29.8)
-    bus(cell, centres, columns, "out", LOAD + 0.35, LOAD + 1.55, 30.0, end)
-    bus(cell, centres, columns, "first", LOAD + 2.05, LOAD + 3.25, X0, end)
-    for net, row in (("mirror", 0.95), ("out", 0.95), ("first", 2.65)):
-        drop(cell, net, LOAD + row)
-    _, _, low, high = gate_bar(centres, 0.5, mirror, LOAD, 3.6, -1)
-    for net in ("mirror", "first"):
-        drop(cell, net, (low + high) / 2, "met1")
+    # xp1 and xp2 in ABBA units, then the five xp3 fingers after the last shared source
+    pattern = "ABBA" * 2
+    load = units(pattern, {"": "vdd", "A": "mirror", "B": "first"}) + ["out", "vdd"] * 2 + ["out"]
+    mirror, first = range(0, 16), range(16, 21)
+    load_centres = transistors(cell, LOAD_X, LOAD, "pfet_lvt", 7.2, 0.5, load,
+                               [(mirror, -1, True, 0), (first, -1, True, 0)])
+    end = load_centres[-1] + 0.145
+    centres, columns = pair_centres + load_centres, pair + load
+    bus(cell, centres, columns, "mirror", LOAD + 0.5, LOAD + 1.7, X0, load_centres[len(mirror)])
+    bus(cell, centres, columns, "first", LOAD + 2.9, LOAD + 4.1, X0, 37.0)
+    bus(cell, load_centres, load, "out", LOAD + 5.3, LOAD + 6.5, 30.0, end)
+    drop(cell, "first", LOAD + 3.5)
+    drop(cell, "out", LOAD + 5.9)
+    strap(cell, "first", 22.7, LOAD + 3.75)
+    strap(cell, "out", 25.5, LOAD + 6.15)
 
-    for x, name in zip(centres, columns):
+    # gates up to their buses
+    for fingers, x, bus_low in ((mirror, 23.3, LOAD + 0.5), (first, 36.5, LOAD + 2.9)):
+        _, _, low, high = gate_bar(load_centres, 0.5, fingers, LOAD, 7.2, -1)
+        middle = (low + high) / 2
+        stack(cell, x - 0.25, middle - 0.2, x + 0.25, middle + 0.2, "met1", "met2")
+        rect(cell, "met2", x - 0.25, middle, x + 0.25, bus_low + 0.6)
+
+    # N-WELL AND VDD
+    top = LOAD + 7.2
+    for x, name in zip(load_centres, load):
         if name == "vdd":
-            rect(cell, "met1", x - 0.13, LOAD + 3.51, x + 0.13, LOAD + 4.44)
-    ring(cell, 3.75, LOAD - 1.37, 38.72, LOAD + 4.44, "n")
-    tap(cell, 3.75, LOAD + 3.94, 38.72, LOAD + 4.44, "n", metal=True)
-    rect(cell, "met1", -0.5, LOAD + 3.94, 3.75, LOAD + 4.44)
-    rect(cell, "nwell", 3.57, LOAD - 1.55, 38.9, LOAD + 4.62)
-
-    strap(cell, "mirror", PAIR + 4.75, LOAD + 1.2)
-    strap(cell, "out", 25.5, LOAD + 1.2)
-    strap(cell, "first", 22.7, LOAD + 2.9)
+            rect(cell, "met1", x - 0.13, top - 0.09, x + 0.13, top + 0.84)
+    ring(cell, LOAD_X - 0.75, LOAD - 1.37, end + 0.75, top + 0.84, "n")
+    tap(cell, LOAD_X - 0.75, top + 0.34, end + 0.75, top + 0.84, "n", metal=True)
+    rect(cell, "met1", -0.5, top + 0.34, LOAD_X - 0.75, top + 0.84)
+    rect(cell, "nwell", LOAD_X - 0.93, LOAD - 1.55, end + 0.93, top + 1.02)
 
     # GUARD RING
     ring(cell, 0.0, 0.0, WIDTH, HEIGHT, "p", metal=("bottom",))
@@ -347,14 +388,14 @@ def main(path):
         label(top, "met2", f"fb_{name}", sign * 10.0, sum(fb_track) / 2)
         label(top, "met3", f"sum_{name}", sign * 1.7, base - 1.0)
         label(top, "met3", f"amp_{name}", sign * (0.5 + STRAPS["out"]), base + 40.0)
-        label(top, "met2", f"ibn_{name}", sign * (0.5 + IBN), base + 40.0)
+        label(top, "met2", f"ibn_{name}", sign * (0.5 + IBN), base + BIAS + 10.0)
 
     # SUPPLIES
     rect(top, "met1", -0.3, y0 + 19.36, 0.3, base + 0.41)
     stack(top, -0.3, y0 + 19.36, 0.3, y0 + 19.77, "li", "met1")
     label(top, "met1", "vss", 0.0, y0 + 20.2)
-    label(top, "met1", "vdd", 1.5, base + LOAD + 4.19)
-    label(top, "met1", "vref", 0.2, base + PAIR - 0.335)
+    label(top, "met1", "vdd", 1.5, base + LOAD + 7.79)
+    label(top, "met1", "vref", 0.2, base + PAIR + 10.0)
 
     layout.write(path)
 
