@@ -14,15 +14,17 @@ xdac pd sum_n code5 code4 code3 code2 code1 code0 round ib_dac vdd vss lunet_dac
 xdummy sum_n vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF, matches the photodiode
 
 * ESTIMATED WIRE LOADS
-cw_sum_p pd vss 50f
-cw_sum_n sum_n vss 50f
-cw_tia_p fb_p vss 30f
-cw_tia_n fb_n vss 30f
+* The extracted core holds its own share of the summing nodes, its outputs and vref
+* (50, 20 and 53 fF). What is left here is the run between blocks.
+cw_sum_p pd vss 20f  ; core to the DAC and the photodiode pad
+cw_sum_n sum_n vss 20f  ; core to the DAC and the dummy capacitor
+cw_tia_p fb_p vss 10f  ; core to the post-amplifier
+cw_tia_n fb_n vss 10f
 cw_post_p post_p vss 20f
 cw_post_n post_n vss 20f
 cw_out_p outp vss 20f
 cw_out_n outn vss 20f
-cw_vref vref vss 50f
+cw_vref vref vss 20f  ; bias block to the core
 cw_clk clk vss 10f
 cw_comp comp vss 5f
 

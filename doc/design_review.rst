@@ -96,3 +96,27 @@ all five corners.
      - lunet_tia has separate pins for each op-amp output and the output end of its Rf and Cf.
        They are joined only in lunet_afe, and ``lunet_afe_open`` leaves them apart for the bench.
      - ``loop`` instantiates ``lunet_afe_open`` and breaks each loop between the two pins.
+   * - S2
+     - Magic extracts one transistor per finger, so the first drawn core held 350 MOSFETs against
+       16 in the schematic. A calibration run took 143 CPU seconds and a channel run over 220,
+       and the 100 cal runs alone would fill the 30 minutes of CI on 8 cores.
+     - blocks CI time
+     - The op-amp has 67 wider fingers in place of 175, with the schematic's nf to match, and the
+       cal, channel and power transients use KLU and a 20 ns step limit.
+     - ``make cputime`` in ``make test`` prints the CPU time of each channel bench, and
+       ``.ci/run`` prints each stage's time and the core count.
+   * - S3
+     - The op-amp is compensated for the TIA noise gain and is not unity-gain stable. With only
+       0.11 pF on the input (no photodiode) the loop kept 35 degrees at ss_cold on the schematic.
+     - erodes stability with a smaller photodiode
+     - None in the circuit. The datasheet states the photodiode capacitance over which the
+       extracted loop keeps 45 degrees.
+     - ``make pdcap`` runs ``tia`` at the five corners over 0 to 10 pF.
+   * - S4
+     - The corners lock supply and resistor corners to the process. A part may fail at a
+       crossing inside the specification's ranges, such as ss at 1.89 V, sf and fs at 1.71 V, or
+       ss with low resistors and capacitors.
+     - could hide a fault
+     - Crossed corners in a configuration of the project's own, outside CI.
+     - ``make crossed`` runs every block bench and ac, loop, noise and cal at twelve crossings.
+       Nothing failed, and the table is in the datasheet.

@@ -87,3 +87,41 @@ from the schematic and name the bench and corner of the run (`signoff sim signof
   current density, so vref was 0.96 V at tt (`bias`). The replica is now the post-amplifier input
   at a tenth of its width and current, with 36 kOhm above it, which gives 0.94 V at tt, 1.02 V at
   ss_cold and 0.85 V at ff_hot (`bias`), about 0.36 V over the post-amplifier tails.
+
+## lunet_tia layout
+
+Figures in this section come from `signoff run signoff/lunet_tia.toml` (extracted core) and from
+single runs of `signoff sim signoff/lunet.toml BENCH --corner tt --samples 0` with the CPU time
+of the whole command.
+
+- **xn0 drain open in LVS.** The drain column of xn0 (net ibn) stopped 15 nm short of the gate
+  bar that starts at the first finger. A met1 jog now joins the column to the bar.
+- **licon.1 to licon.3.** The vss tap strips ran over the sides of the guard ring, so two licon
+  arrays overlapped out of step. The strips now end at the ring's inner edge.
+- **npc.2.** The mirror and xp3 gate bars had separate NPC strips 0.19 um apart. Each side of a
+  diffusion strip now gets one NPC strip.
+- **licon.9 and psdm.5a in Magic.** PMOS gate contacts sat 0.22 um from the p-diffusion, where
+  Magic wants 0.235 um. Gate contacts now sit 0.25 um from the diffusion on every device.
+- **LU.2 in Magic.** The top of the input pair was about 15.4 um from the nearest p-tap. A p-tap
+  strip was added below the pair.
+- **Row judged on the schematic.** With lunet_bias listed as a cell without a layout, the tool
+  judged the analog row on the schematic. The bias block is now read as a plain include in
+  `signoff/lunet_tia.toml`, and only lunet_tia is a listed cell there.
+- **Extraction slowed every channel bench.** Magic keeps one transistor per finger, so the first
+  extracted core held 350 MOSFETs against 16 in the schematic. The calibration transient went
+  from 50.7 to 143 CPU seconds. Two fixes were taken. The long transients (cal, channel, power)
+  now use KLU and a 20 ns step limit in place of the 0.5 ns print step, which gave the same
+  residual, code and time to four digits (1.7432 mV, code 54, 1.5513 us) at 65 s. The op-amp was
+  then redrawn with 67 fingers in place of 175 (xn1 16 x 16 um, xn2 5 x 16 um, the input pair
+  12 x 20 um each with gate contacts at both ends, xp1 and xp2 8 x 7.2 um, xp3 5 x 7.2 um), and
+  the schematic took the same nf. The extracted core now has 134 MOSFETs, and cal takes 28 s and
+  channel 83 s (tt, one run each while another ran beside it).
+- **Bias currents moved with the finger width.** The kit selects its models by the width of one
+  finger, so the 16 um bias fingers no longer match the 4 um diode xn0. The op-amp tail went
+  from 601 to 649 uA and the output stage from 200.6 to 214.5 uA at tt, and the power rose from
+  3.89 to 4.10 mW (`power`, tt). The new tail is nearer the planned 640 uA, so the ratio was kept.
+  The op-amp bench at ff_hot gives A0 of 52.5 dB, 524 MHz and 4.13 nV/rtHz (`opamp`, schematic,
+  before 51.7 dB, 477 MHz and 4.19 nV/rtHz).
+- **Gate resistance.** The 20 um input fingers are contacted at both ends, which keeps the gate
+  resistance near 19 Ohm a device (48 Ohm/sq poly, by hand). The extraction is capacitance-only,
+  so no simulation shows it.
