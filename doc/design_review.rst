@@ -58,7 +58,8 @@ all five corners.
      - A Cf for a Butterworth response at typical limits the bandwidth at ss_hot to about 24 MHz.
      - erodes bandwidth
      - GBW of 200 MHz loaded, Cf of about 0.3 pF sized for phase margin at ff_cold.
-     - ``ac`` at ss_hot and ``loop`` at ff_cold and ff_hot, in the rows at every corner.
+     - ``ac`` at ss_hot and ``loop`` at ff_cold and ff_hot, in the rows at every corner, on the
+       extracted core (32.1 MHz at ss_hot, 78.7 and 61.7 degrees at ff_cold and ff_hot).
    * - R7
      - At ss_cold and 4 uA a search that stops on the dark side leaves -12.7 mV or worse.
      - erodes offset
@@ -106,11 +107,12 @@ all five corners.
      - ``make cputime`` in ``make test`` prints the CPU time of each channel bench, and
        ``.ci/run`` prints each stage's time and the core count.
    * - S3
-     - The op-amp is compensated for the TIA noise gain and is not unity-gain stable. With only
-       0.11 pF on the input (no photodiode) the loop kept 35 degrees at ss_cold on the schematic.
-     - erodes stability with a smaller photodiode
-     - None in the circuit. The datasheet states the photodiode capacitance over which the
-       extracted loop keeps 45 degrees.
+     - The op-amp is compensated for the TIA noise gain and is not unity-gain stable. With no
+       photodiode (0.11 pF of DAC on the input) the extracted loop keeps 31.7 degrees at ss_cold,
+       and with 10 pF it keeps 38.8 degrees at ff_hot.
+     - erodes stability with another photodiode
+     - None in the circuit, which meets its rows with the specified 1 pF. The datasheet states
+       the range, 0.3 to 5 pF, over which the loop keeps 45 degrees at every corner.
      - ``make pdcap`` runs ``tia`` at the five corners over 0 to 10 pF.
    * - S4
      - The corners lock supply and resistor corners to the process. A part may fail at a

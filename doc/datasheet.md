@@ -1,10 +1,12 @@
 # LUNET datasheet
 
 LUNET turns a photodiode current into a differential voltage and nulls its own offset and the
-ambient light after reset. Every figure here is from the schematic (junction areas and estimated
-wire loads, no extraction) and names the bench that made it. Benches run with
-`signoff sim signoff/lunet.toml BENCH --corner CORNER`; "nominal" means `--samples 0`, and
-"mismatch" means the ten fixed seeds that `signoff run` also uses.
+ambient light after reset. The core, lunet_tia, is drawn and every channel figure here is
+simulated with its extraction (capacitance only). The other blocks are schematics with junction
+areas, and estimated wire loads stand for the runs between blocks. Each figure names the bench
+that made it. Benches run with `signoff sim signoff/lunet.toml BENCH --corner CORNER` on commit
+e56dee5 unless a figure says otherwise; "nominal" means `--samples 0`, and "mismatch" means the
+ten fixed seeds that `signoff run` also uses.
 
 ## Ports
 
@@ -34,17 +36,18 @@ wire loads, no extraction) and names the bench that made it. Benches run with
 
 | Parameter | Bench | tt | Worst corner | Limit |
 |---|---|---|---|---|
-| Transimpedance | ac, nominal | 93.67 dBOhm | 91.63 dBOhm (ff_hot) | at least 90 dBOhm |
-| -3 dB bandwidth | ac, nominal | 47.0 MHz | 33.7 MHz (ss_hot) | at least 20 MHz, stretch 28 MHz |
-| Loop phase margin | loop, nominal | 82.1 degrees | 59.7 degrees (ff_hot) | at least 50 degrees |
-| Input noise, 1 kHz to 20 MHz, from .noise | noise, nominal | 1.89 pA/rtHz | 2.36 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
+| Transimpedance | ac, nominal | 93.67 dBOhm | 91.64 dBOhm (ff_hot) | at least 90 dBOhm |
+| -3 dB bandwidth | ac, nominal | 44.4 MHz | 32.1 MHz (ss_hot) | at least 20 MHz, stretch 28 MHz |
+| Loop phase margin | loop, nominal | 85.2 degrees | 61.7 degrees (ff_hot) | at least 50 degrees |
+| Input noise, 1 kHz to 20 MHz, from .noise | noise, nominal | 1.88 pA/rtHz | 2.36 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
 | Output noise, rms | noise, nominal | 0.41 mV | 0.52 mV (ss_hot) | |
-| Residual offset, 0 and 4 uA | cal, mismatch | -2.73 to 4.94 mV | -5.29 to 5.45 mV (all corners) | within 15 mV |
-| Calibration time from reset release | cal, mismatch | 1.551 us | 1.552 us (ss_cold, nominal) | at most 2 us |
+| Residual offset, 0 and 4 uA | cal, nominal | 2.06, 1.74 mV | -2.51 to 2.99 mV (all corners) | within 15 mV |
+| Residual offset, 0 and 4 uA, 40 seeds apart from CI's | make yield | | see below (ss_hot, ff_hot) | within 15 mV |
+| Calibration time from reset release | cal, nominal | 1.551 us | 1.552 us (ss_cold) | at most 2 us |
 | DAC full scale, 63 Iu | dac, nominal | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
 | Comparator threshold step at done | comparator, nominal | 14.7 mV | 12.2 to 18.1 mV | 10 to 20 mV |
-| Comparator offset at the buffer output | comparator, mismatch at tt | -0.93 to 1.48 mV | | within 4 mV |
-| Supply power, clock running | power, nominal | 3.89 mW | | at most 8 mW at tt |
+| Comparator offset at the buffer output | comparator, mismatch at tt, CI on 14fb690 | -0.93 to 1.48 mV | | within 4 mV |
+| Supply power, clock running | power, nominal | 4.10 mW | 4.32 mW (ff_hot) | at most 8 mW at tt |
 
 The noise figure is the output noise from .noise, integrated from 1 kHz to 20 MHz, divided by the
 transimpedance at 100 kHz and by the square root of the band. It is an estimate, because ngspice
@@ -52,10 +55,10 @@ has no periodic noise analysis and its devices make no noise in transient. The t
 resistors give about 60% of the output noise power at tt (noise bench, device shares).
 
 The residual offset is the mean of outp - outn in the dark over 200 ns after `done`, so it
-includes the comparator's own offset. The mismatch spreads come from
-`signoff sim signoff/lunet.toml cal --corner tt` and `--corner ss_cold` (20 runs each, both
-ambient currents). The spread over all five corners is from `signoff run signoff/lunet.toml` in
-CI on commit 14fb690, where the worst run was ss_hot at 4 uA.
+includes the comparator's own offset. `signoff run` in CI holds it, and the calibration time, over
+the ten fixed seeds at every corner and both ambient currents. The DAC, comparator and bias
+blocks did not change with the layout, so their figures above still come from the schematic runs
+of commit 14fb690.
 
 ![Transimpedance over corners](transimpedance.png)
 
@@ -64,7 +67,8 @@ CI on commit 14fb690, where the worst run was ss_hot at 4 uA.
 The lower plot shows the search after reset release at 0.3 us: `comp` is registered on each rising
 edge, one bit is decided every two clock cycles, and `done` rises 1.55 us after release. The four
 1 uA pulses then read as light on every sample, and the slow ramp at the end finds the threshold,
-about 19 mV above the dark level. Both plots are made by `make plots` (doc/plots.py).
+about 19 mV above the dark level. Both plots are made by `make plots` (doc/plots.py), on the
+extracted core.
 
 ## Calibration
 
@@ -84,16 +88,116 @@ the output by half a step, and the comparator threshold rises by 15 mV so that a
 | ff_cold | 31, 54 | 6.9 | |
 | ff_hot | 31, 54 | 6.9 | |
 
-The first three columns are from cal, nominal, and the last from cal with mismatch. The step is
-twice the output change when the rounding cell moves. At ff_cold with 5.2 uA (4 uA of ambient and
-1.2 uA more for a 4 sigma offset) the code is 61 and the residual -0.66 mV (`make range`).
+The first three columns are from cal, nominal, on the extracted core. The last is from cal with
+mismatch on the schematic of commit 14fb690, before the core was drawn. The step is twice the
+output change when the rounding cell moves. At ff_cold with 5.2 uA (4 uA of ambient and 1.2 uA
+more for a 4 sigma offset) the code is 61 and the residual -0.66 mV (`make range`, schematic,
+commit 14fb690).
+
+## Mismatch beyond the CI seeds
+
+`make yield` runs cal at ss_hot and ff_hot, with 0 and 4 uA of ambient, over 40 seeds (10001 to
+10040) apart from the ten that CI runs. It ran outside CI on commit e56dee5 with four cores, in
+34 minutes (124 CPU minutes). Every one of the 160 runs ended within 15 mV, and the calibration
+time lay from 1.5513 to 1.5515 us.
+
+| Corner | Ambient | Residual offset, mV | Mean, mV | Sigma, mV | Within 15 mV | Final codes |
+|---|---|---|---|---|---|---|
+| ss_hot | 0 uA | -6.55 to 9.51 | 0.01 | 3.50 | 40 of 40 | 30 to 33 |
+| ss_hot | 4 uA | -7.05 to 6.00 | 0.49 | 3.67 | 40 of 40 | 53 to 57 |
+| ff_hot | 0 uA | -5.41 to 7.54 | -0.11 | 2.63 | 40 of 40 | 29 to 34 |
+| ff_hot | 4 uA | -5.85 to 4.26 | -0.21 | 2.22 | 40 of 40 | 52 to 57 |
+
+The worst run, 9.51 mV at ss_hot and 0 uA (seed 10033), is half a step of 9.3 to 10.7 mV plus the
+comparator's offset. The spread is wider than over CI's ten seeds, as expected from four times
+the samples, and about four sigma from the limit.
+
+## Stability against photodiode capacitance
+
+The op-amp is compensated for the noise gain of the TIA with a photodiode, and it is not
+unity-gain stable. `make pdcap` runs the tia bench (extracted core, 0.11 pF of DAC on each input)
+at the five corners with 0 to 10 pF in place of the 1 pF photodiode, on commit e56dee5. The table
+gives the phase margin of the signal half, with its -3 dB bandwidth in MHz in brackets.
+
+| Photodiode | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0 | 60.4 (39) | 31.7 (30) | 56.4 (29) | 69.4 (54) | 70.2 (54) |
+| 0.1 pF | 69.1 (40) | 37.8 (30) | 64.9 (29) | 77.1 (55) | 70.1 (55) |
+| 0.2 pF | 77.0 (40) | 44.0 (31) | 73.0 (29) | 82.2 (56) | 69.7 (56) |
+| 0.3 pF | 83.2 (40) | 50.0 (31) | 80.3 (30) | 84.7 (56) | 69.0 (57) |
+| 0.5 pF | 89.2 (41) | 62.3 (31) | 90.1 (30) | 85.4 (57) | 67.3 (58) |
+| 1 pF | 86.9 (43) | 94.2 (32) | 91.1 (31) | 80.3 (59) | 63.1 (58) |
+| 2 pF | 76.3 (43) | 99.1 (33) | 80.5 (32) | 70.2 (57) | 56.1 (52) |
+| 5 pF | 59.1 (37) | 74.9 (31) | 62.4 (28) | 54.7 (48) | 45.2 (40) |
+| 10 pF | 48.1 (30) | 59.3 (27) | 50.5 (23) | 45.0 (37) | 38.8 (30) |
+
+The loop keeps 45 degrees at every corner for a photodiode of 0.3 to 5 pF. Below 0.2 pF the
+ss_cold corner falls under 45 degrees, because the noise gain approaches one, and above 5 pF
+ff_hot does, because the input pole of Rf and the photodiode moves down towards the crossover.
+The 50 degrees of the specification hold at every corner from 0.3 to 2 pF.
+
+## Crossed corners
+
+The locked corners tie the supply and the resistor corner to the process. We also ran every part
+once at twelve crossings inside the specification's ranges, without mismatch, with `make crossed`
+(configuration `crossed/lunet_crossed.toml`, outside CI). It runs the block benches and ac, loop,
+noise and cal at each crossing, on the extracted core with the other blocks as schematics.
+Nothing failed and every row was met, so no crossing became a row of its own.
+
+| Crossing | Process | vdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_high_cold, ss_high_hot | ss | 1.89 V | -40 C, 125 C | high |
+| ff_low_cold, ff_low_hot | ff | 1.71 V | -40 C, 125 C | low |
+| sf_cold, sf_hot | sf | 1.71 V | -40 C, 125 C | typical |
+| fs_cold, fs_hot | fs | 1.71 V | -40 C, 125 C | typical |
+| ss_lowrc_cold, ss_lowrc_hot | ss | 1.71 V | -40 C, 125 C | low |
+| ff_highrc_cold, ff_highrc_hot | ff | 1.89 V | -40 C, 125 C | high |
+
+| Crossing | Zt, dBOhm | BW, MHz | Loop PM, deg | TIA PM, deg | Noise, pA/rtHz | Post-amp gain | Preamp tail, V | Follower sink, V | Step, mV | DAC full scale, uA | Residual at 0 and 4 uA, mV | Codes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_high_cold | 95.40 | 32.9 | 88.0 | 90.6 | 1.55 | 3.88 | 0.47 | 0.69 | 16.1 | 5.47 | 2.56, 4.71 | 31, 54 |
+| ss_high_hot | 95.29 | 32.1 | 89.4 | 92.1 | 2.01 | 3.53 | 0.71 | 0.71 | 17.9 | 5.59 | 2.54, -0.31 | 31, 54 |
+| ff_low_cold | 91.82 | 62.7 | 77.6 | 79.2 | 1.81 | 3.38 | 0.49 | 0.66 | 12.0 | 5.47 | 1.63, 3.07 | 31, 54 |
+| ff_low_hot | 91.57 | 63.5 | 61.0 | 62.5 | 2.36 | 3.03 | 0.72 | 0.70 | 13.5 | 5.60 | 1.56, -0.62 | 31, 54 |
+| sf_cold | 93.74 | 43.7 | 96.1 | 98.2 | 1.67 | 3.62 | 0.30 | 0.62 | 13.7 | 5.32 | 1.96, 0.89 | 31, 55 |
+| sf_hot | 93.60 | 43.3 | 78.7 | 80.0 | 2.17 | 3.29 | 0.54 | 0.65 | 15.6 | 5.48 | 1.94, 3.17 | 31, 54 |
+| fs_cold | 93.82 | 44.7 | 89.3 | 91.6 | 1.66 | 3.66 | 0.65 | 0.55 | 14.1 | 5.51 | 2.18, 2.38 | 31, 54 |
+| fs_hot | 93.63 | 44.3 | 71.8 | 73.0 | 2.17 | 3.31 | 0.87 | 0.59 | 17.2 | 5.62 | 2.12, -1.50 | 31, 54 |
+| ss_lowrc_cold | 91.61 | 62.5 | 80.3 | 81.8 | 1.83 | 3.34 | 0.35 | 0.62 | 11.8 | 5.39 | 1.63, -1.34 | 31, 55 |
+| ss_lowrc_hot | 91.33 | 64.0 | 63.2 | 64.7 | 2.38 | 2.98 | 0.58 | 0.67 | 13.2 | 5.54 | 1.57, 1.06 | 31, 54 |
+| ff_highrc_cold | 95.60 | 32.6 | 93.3 | 96.8 | 1.54 | 3.91 | 0.60 | 0.72 | 16.4 | 5.54 | 2.58, 1.56 | 31, 54 |
+| ff_highrc_hot | 95.50 | 32.0 | 86.2 | 88.9 | 2.00 | 3.57 | 0.85 | 0.74 | 18.6 | 5.64 | 2.55, -2.88 | 31, 54 |
+
+The calibration took 1.551 us at every crossing. The closest figures to their limits are the
+transimpedance at ss_lowrc_hot (91.33 dBOhm), where low resistors meet slow transistors at 125 C,
+the threshold step at ff_highrc_hot (18.6 mV of at most 20 mV), which follows the resistor corner,
+and the preamplifier tail at sf_cold (0.30 V of at least 0.15 V). The run took 11 minutes with
+four cores (42 CPU minutes) on commit e56dee5.
+
+## Layout of the core
+
+lunet_tia is drawn by `layout/lunet_tia.py` (klayout.db, `make layout`) in 83.3 x 97.2 um. The two
+op-amps are one cell placed twice, mirrored about the vertical axis, each in a p-tap guard ring
+with its PMOS in an n-tap ring. Each input pair is interdigitated in units of two fingers round a
+shared drain, ABBA three times, symmetric about its own centre, with gate contacts at both ends
+of the 20 um fingers. The eight Rf segments of both halves lie in one row, D A B B A B A A B D,
+with a grounded dummy at each end and a p-tap ring round the row, and each Cf sits beside the
+row on its own side. The op-amp outputs (amp_p, amp_n) and the output ends of Rf and Cf (fb_p,
+fb_n) are separate pins, joined in lunet_afe, so the loop bench can open the loop.
+
+`signoff run signoff/lunet_tia.toml` finds no DRC error in KLayout or Magic, matches 30 devices
+and 11 ports in LVS, and extracts 729 fF of wiring. The extraction holds one transistor per
+finger, 134 in all. In the extraction the summing nodes carry 50 fF of wiring each, the outputs
+fb_p and fb_n 20 fF and vref 53 fF, which replace the former estimates for those nets.
+
+![Layout of lunet_tia](lunet_tia.png)
 
 ## Blocks
 
 | Block | Contents | Supply current |
 |---|---|---|
 | lunet_bias | 10 uA mirrors, vref from a post-amplifier input replica plus 0.36 V | 20 uA, and 10 uA into each block |
-| lunet_opamp (2) | lvt NMOS pair, PMOS mirror, PMOS second stage, Cc with a nulling resistor | 818 uA each |
+| lunet_opamp (2) | lvt NMOS pair, PMOS mirror, PMOS second stage, Cc with a nulling resistor | 879 uA each at tt |
 | lunet_tia | both op-amps, Rf of 14 kOhm in four res_high_po segments, Cf of 0.3 pF MIM | |
 | lunet_postamp | lvt pair, split tails, 0.98 kOhm degeneration, 4.1 kOhm loads | 200 uA |
 | lunet_buffer | NMOS followers with the body on the source | 200 uA |
