@@ -87,8 +87,9 @@ all five corners.
      - minor
      - The cap is kept.
      - ``make cputime`` (part of ``make test``) prints each channel bench's CPU time at tt, and
-       ``.ci/run`` prints the time of the whole test: 473 s on 8 cores on commit 14fb690, with
-       a cal run of 20.3 CPU seconds and a channel run of 62.6.
+       ``.ci/run`` prints each stage's time and the core count: 1281 s on 8 cores on commit
+       f4ff465 with the extracted core, with a cal run of 58.9 CPU seconds and a channel run of
+       133.3.
    * - S1
      - The loop bench opens each loop at the op-amp output. Once lunet_tia is extracted, the
        op-amp output and the output end of Rf and Cf are one net inside the drawn block, so no

@@ -54,6 +54,17 @@ signoff/lunet_tia.toml` judges the last.
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices are silent in transient. The residual offset includes the comparator's offset.
 
+The mismatch rows come from `.ci/run` on a clean clone of commit f4ff465, on a machine with 8
+cores. Over every corner, both ambient currents and the ten fixed seeds, the residual offset lies
+from -5.16 to 5.74 mV (worst at ss_hot, 4 uA) and the calibration time is at most 1.5515 us. The
+comparator offset over its own ten seeds at tt lies from -0.93 to 1.47 mV. The same run met every
+other row with the figures above, signed off lunet_tia with SIGNOFF PASS (phase margin 86.87 to
+63.06 degrees, 729 fF of wiring, 8091 um2), caught both planted faults, and left open only the
+parts in `signoff/pending`. `make test` took 1281 s on those 8 cores: 997 s for the rows of
+`signoff/lunet.toml`, 14 s for `signoff/lunet_tia.toml` and 257 s for the CPU-time stage. One
+`signoff sim` at tt took 6.5 CPU seconds for ac, 8.5 for loop, 7.3 for noise, 42.6 for power,
+133.3 for channel and 58.9 for cal.
+
 `signoff run signoff/lunet.toml` prints these rows as met "on the schematic", because each bench
 still holds schematic blocks. Its note lists the blocks that it simulated from SPICE, and
 `lunet_tia` is not among them. Runs outside CI, with their commands and results, failures too,

@@ -42,11 +42,12 @@ ten fixed seeds that `signoff run` also uses.
 | Input noise, 1 kHz to 20 MHz, from .noise | noise, nominal | 1.88 pA/rtHz | 2.36 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
 | Output noise, rms | noise, nominal | 0.41 mV | 0.52 mV (ss_hot) | |
 | Residual offset, 0 and 4 uA | cal, nominal | 2.06, 1.74 mV | -2.51 to 2.99 mV (all corners) | within 15 mV |
-| Residual offset, 0 and 4 uA, 40 seeds apart from CI's | make yield | | see below (ss_hot, ff_hot) | within 15 mV |
+| Residual offset, 0 and 4 uA | cal, mismatch, CI on f4ff465 | | -5.16 to 5.74 mV (all corners) | within 15 mV |
+| Residual offset, 0 and 4 uA, 40 seeds apart from CI's | make yield | | -7.05 to 9.51 mV (ss_hot, ff_hot) | within 15 mV |
 | Calibration time from reset release | cal, nominal | 1.551 us | 1.552 us (ss_cold) | at most 2 us |
 | DAC full scale, 63 Iu | dac, nominal | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
 | Comparator threshold step at done | comparator, nominal | 14.7 mV | 12.2 to 18.1 mV | 10 to 20 mV |
-| Comparator offset at the buffer output | comparator, mismatch at tt, CI on 14fb690 | -0.93 to 1.48 mV | | within 4 mV |
+| Comparator offset at the buffer output | comparator, mismatch at tt, CI on f4ff465 | -0.93 to 1.47 mV | | within 4 mV |
 | Supply power, clock running | power, nominal | 4.10 mW | 4.32 mW (ff_hot) | at most 8 mW at tt |
 
 The noise figure is the output noise from .noise, integrated from 1 kHz to 20 MHz, divided by the

@@ -125,3 +125,7 @@ of the whole command.
 - **Gate resistance.** The 20 um input fingers are contacted at both ends, which keeps the gate
   resistance near 19 Ohm a device (48 Ohm/sq poly, by hand). The extraction is capacitance-only,
   so no simulation shows it.
+- **Wire loads counted twice.** Once the channel simulated the extracted core, the estimated loads
+  of lunet_afe still put 50 fF on each summing node, 30 fF on each TIA output and 50 fF on vref,
+  where the extraction already holds 50, 20 and 53 fF inside the core. The estimates now stand for
+  the runs between blocks alone (20, 10 and 20 fF).
