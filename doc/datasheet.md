@@ -57,9 +57,9 @@ resistors give about 60% of the output noise power at tt (noise bench, device sh
 
 The residual offset is the mean of outp - outn in the dark over 200 ns after `done`, so it
 includes the comparator's own offset. `signoff run` in CI holds it, and the calibration time, over
-the ten fixed seeds at every corner and both ambient currents. The DAC, comparator and bias
-blocks did not change with the layout, so their figures above still come from the schematic runs
-of commit 14fb690.
+the ten fixed seeds at every corner and both ambient currents. The DAC and comparator
+figures above are from the nominal runs of commit 14fb690, before the core was drawn, and the CI
+run on f4ff465 gives the same values (5.36 uA at ss_cold, 12.2 to 18.1 mV).
 
 ![Transimpedance over corners](transimpedance.png)
 
