@@ -1,5 +1,5 @@
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-CROSSED := ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
+CROSSED = $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossed/lunet_crossed.toml | paste -sd, -)
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 

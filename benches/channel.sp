@@ -23,8 +23,8 @@ vlight light pd 0
 .control
 set num_threads=1
 save v(outp) v(outn) v(clk) v(comp) v(done) i(vlight)
-* KLU and a 20 ns step limit in place of the 0.5 ns print step cut the CPU time
-* of the extracted core by half, with the same figures to four digits.
+* KLU and a 20 ns step limit, as in the cal bench, where the 0.5 ns print step alone
+* would limit the step.
 option klu
 tran 0.5n 8.3u 0 20n
 let vdiff = v(outp) - v(outn)

@@ -12,8 +12,8 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 save i(vdd) v(vdd)
-* KLU and a 20 ns step limit in place of the 0.5 ns print step cut the CPU time
-* of the extracted core by half, with the same figures to four digits.
+* KLU and a 20 ns step limit, as in the cal bench, where the 0.5 ns print step alone
+* would limit the step.
 option klu
 tran 0.5n 2.4u 0 20n
 * Two clock periods after calibration, so the latch and the logic buffers count.
