@@ -45,7 +45,9 @@ all five corners.
      - The comparator decides on the falling edge, the logic registers ``comp`` on the rising
        edge, so each used decision comes 150 ns after the code change.
      - ``cal`` prints ``decision_ns``, from the first trial (bit 5) to the decision that is stored.
-       The logic bench with a comparator one edge late is not built yet.
+       The ``logic`` bench runs two lanes whose comparator output comes one clock edge late, at
+       45 and 20 MHz. At 20 MHz two of 422 cases end one code off the settled reference, with
+       the residual inside its bound, and are printed as listed misses.
    * - R5
      - Ambient 5 nA under a code boundary leaves the dark output 0.2 mV under the threshold, so
        noise reads a third of dark samples as light.
@@ -72,8 +74,8 @@ all five corners.
      - Iu of 90 nA (5.67 uA of range) from a reference of the same unit devices. The plain
        search reaches 0 and 63 by itself.
      - Row ``dac_range`` on the ``dac`` bench at all five corners. ``make range`` runs cal at
-       ff_cold with 1.2 uA of added offset (code 61). The all-light and all-dark logic cases are
-       not built yet.
+       ff_cold with 1.2 uA of added offset (code 61). The ``logic`` bench drives every lane
+       beyond both ends and requires code 63 or 0 with ``overrange``.
    * - R9
      - The nfet_01v8 flicker noise of four input devices and undercounted op-amp and
        post-amplifier noise give 3.4 pA/rtHz at ff_hot.

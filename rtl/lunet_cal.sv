@@ -7,7 +7,8 @@ module lunet_cal (
     input  logic       comp,   // 1 while the channel reads light
     output logic [5:0] code,
     output logic       round,
-    output logic       done
+    output logic       done,
+    output logic       overrange   // with done: the search ended at code 0 or 63, so the trim may have failed
 );
 
     // RESET SYNCHRONISER
@@ -36,14 +37,17 @@ module lunet_cal (
 
     always_ff @(posedge clk or negedge run) begin
         if (!run) begin
-            step  <= 4'd0;
-            code  <= 6'd0;
-            round <= 1'b0;
-            done  <= 1'b0;
+            step      <= 4'd0;
+            code      <= 6'd0;
+            round     <= 1'b0;
+            done      <= 1'b0;
+            overrange <= 1'b0;
         end else if (!done) begin
             if (step == LAST_DECISION + 4'd1) begin
-                round <= 1'b1;
-                done  <= 1'b1;
+                round     <= 1'b1;
+                done      <= 1'b1;
+                // At either end the residual may lie beyond the last step of the range.
+                overrange <= (code == 6'd0) || (code == 6'd63);
             end else begin
                 step <= step + 4'd1;
                 if (!step[0]) begin

@@ -3,22 +3,24 @@
 
 module lunet_cal_cosim (
     input  logic [2:0] inputs,   // clk, rst_n, comp
-    output logic [7:0] outputs   // code[5:0], round, done
+    output logic [8:0] outputs   // code[5:0], round, done, overrange
 );
 
     logic [5:0] code;
     logic       round;
     logic       done;
+    logic       overrange;
 
     lunet_cal calibration (
-        .clk   (inputs[2]),
-        .rst_n (inputs[1]),
-        .comp  (inputs[0]),
-        .code  (code),
-        .round (round),
-        .done  (done)
+        .clk       (inputs[2]),
+        .rst_n     (inputs[1]),
+        .comp      (inputs[0]),
+        .code      (code),
+        .round     (round),
+        .done      (done),
+        .overrange (overrange)
     );
 
-    assign outputs = {code, round, done};
+    assign outputs = {code, round, done, overrange};
 
 endmodule

@@ -21,6 +21,7 @@ ten fixed seeds that `signoff run` also uses.
 | comp | output | comparator decision, 1 for light |
 | code[5:0], round | output | DAC code and rounding cell, from lunet_cal |
 | done | output | calibration complete, raises the comparator threshold by 15 mV |
+| overrange | output | asserted with done when the search ended at code 0 or 63, so the residual may lie outside the range and the trim may have failed |
 
 ## Operating conditions
 
