@@ -3,9 +3,9 @@ CROSSED = $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossed/lunet_crossed.toml | 
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout sim test unit signoff cputime review range crossed yield pdcap plots clean
+.PHONY: all logic layout model sim test unit signoff cputime review range crossed yield pdcap plots clean
 
-all: logic layout
+all: logic layout model
 
 # LOGIC
 build/lunet_cal.vvp: rtl/lunet_cal.sv rtl/lunet_cal_cosim.sv
@@ -21,13 +21,20 @@ build/gds/lunet_tia.gds: layout/lunet_tia.py
 
 layout: build/gds/lunet_tia.gds
 
+# MODEL
+build/lunet_channel.osdi: model/lunet_channel.va
+	mkdir -p build
+	openvaf $< -o $@
+
+model: build/lunet_channel.osdi
+
 # MAIN JOB
 sim: logic
 	signoff sim signoff/lunet.toml channel --corner tt
 
 # WHAT CI RUNS
 test:
-	@for stage in logic layout unit signoff cputime; do \
+	@for stage in logic layout model unit signoff cputime; do \
 	  start=$$(date +%s); $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage took $$(( $$(date +%s) - start )) s"; \
 	done
@@ -35,19 +42,20 @@ test:
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: logic layout
+signoff: logic layout model
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); signoff run $$config || status=1; \
 	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
 # CPU TIME OF EACH CHANNEL BENCH
-# One run of each at tt, without mismatch; the cal row runs 100 of these.
-cputime: logic
-	@for bench in ac loop noise power channel; do \
-	  /usr/bin/time -f "cpu_s $$bench %U" signoff sim signoff/lunet.toml $$bench --corner tt --samples 0 >/dev/null || exit 1; \
-	done
-	@/usr/bin/time -f "cpu_s cal %U" signoff sim signoff/lunet.toml cal --corner tt --samples 0 --at iamb=4e-6 >/dev/null
+# One run of each at tt, without mismatch, side by side; the cal row runs 100 of these.
+CPUTIME_BENCHES := ac loop noise power channel model
+cputime: logic model
+	@printf '%s\n' $(CPUTIME_BENCHES) cal | xargs -P 7 -I{} sh -c \
+	  'case {} in cal) at="--at iamb=4e-6";; *) at="";; esac; \
+	  /usr/bin/time -f "cpu_s {} %U" signoff sim signoff/lunet.toml {} --corner tt --samples 0 $$at \
+	  --out build/cputime/{} >/dev/null'
 
 # DESIGN REVIEW RUNS
 review: logic

@@ -129,3 +129,23 @@ of the whole command.
   of lunet_afe still put 50 fF on each summing node, 30 fF on each TIA output and 50 fF on vref,
   where the extraction already holds 50, 20 and 53 fF inside the core. The estimates now stand for
   the runs between blocks alone (20, 10 and 20 fF).
+
+## Calibration logic
+
+- **Unknown outputs counted on known values.** The first logic bench run counted every output as
+  unknown, because `$isunknown` of a concatenation returns 1 in Icarus 12 and 13 even when every
+  bit is known. The benches test for unknown bits with a reduction xor (`^{...} === 1'bx`).
+- **Reset at time zero unseen.** With `rst_n` low from its declaration, Icarus sees no falling
+  edge, so the asynchronous reset never acts and the outputs stay unknown until the first clock
+  edge. The reset test drives `rst_n` low from an initial block at time zero, which Icarus takes
+  as a falling edge from x, and then checks every output bit every 10 ns.
+- **A late comparator on a slow channel.** With the comparator output one clock edge late, the
+  decision that is used is taken 50 ns after the code change. At 20 MHz the output is then still
+  0.4 mV short of its settled value, so two of 422 cases end one code off the settled reference
+  (`logic` bench, lane late_slow). Their residual is inside half a step plus the comparator
+  offset, so the design is kept, and the bench lists them as misses. The channel's bandwidth is
+  32 MHz or more at every corner (ac, extracted), where the same lane at 45 MHz ends every case on
+  the reference.
+- **Synthesis aimed at 100 ps.** The stock flow takes the SDC's clock period as picoseconds, so
+  our 100 ns clock gave ABC a 100 ps target. `flow/config.mk` sets ABC_CLOCK_PERIOD_IN_PS to
+  100000. For this block the netlist was the same size either way (61 cells, 708 um2).
