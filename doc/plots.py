@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import subprocess
 import sys
@@ -57,6 +58,41 @@ def channel():
     figure.savefig(os.path.join(ROOT, "doc", "channel.png"), dpi=90)
 
 
+# MODEL AGAINST TRANSISTORS
+def response_db(path):
+    """|outp - outn| in dB from an ac table of the model bench: frequency, then two complex columns."""
+    frequency, magnitude = [], []
+    with open(path) as handle:
+        next(handle)
+        for line in handle:
+            fields = [float(field) for field in line.split()]
+            if len(fields) != 5:
+                raise ValueError(f"{path}: {len(fields)} columns, expected 5")
+            frequency.append(fields[0])
+            magnitude.append(20 * math.log10(abs(complex(fields[1] - fields[3], fields[2] - fields[4]))))
+    return frequency, magnitude
+
+
+def model_agreement():
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for index, corner in enumerate(CORNERS):
+        folder = simulate("model", corner)
+        colour = f"C{index}"
+        frequency, magnitude = response_db(os.path.join(folder, "channel.txt"))
+        axis.semilogx(frequency, magnitude, color=colour, label=f"{corner}, transistors")
+        frequency, magnitude = response_db(os.path.join(folder, "model.txt"))
+        axis.semilogx(frequency, magnitude, color=colour, linestyle="--", linewidth=1.0)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Transimpedance (dBOhm)")
+    axis.set_xlim(1e6, 1e9)
+    axis.set_ylim(60, 100)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title("Model (dashed) against transistors (model bench)")
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "model.png"), dpi=90)
+
+
 # LAYOUT OF THE CORE
 def core_layout():
     import klayout.lay as lay
@@ -73,4 +109,5 @@ def core_layout():
 if __name__ == "__main__":
     transimpedance()
     channel()
+    model_agreement()
     core_layout()

@@ -19,7 +19,8 @@ the buffer output. It runs from 1.71 to 1.89 V over -40 to 125 C, with a 10 uA b
   dummy -+--[ lunet_tia: op-amp, Rf, Cf ]--+                                       |
   1 pF MIM                                                     [ lunet_comparator ]--- comp
          |                                                        threshold +15 mV at done
-         +--[ lunet_dac: 63 Iu + Iu/2, signal or dummy side ]<-- code, round --[ lunet_cal ]-- done
+         +--[ lunet_dac: 63 Iu + Iu/2, signal or dummy side ]<-- code, round --[ lunet_cal ]-- done,
+                                                                                           overrange
 ```
 
 ## Results
@@ -75,23 +76,22 @@ ss_hot and ff_hot (`make yield`), and the photodiode capacitance over which the 
 ## Setting up and testing
 
 The machine must have `signoff` (the project's sign-off command), ngspice 45 with XSPICE d_cosim,
-Icarus Verilog 13, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE` and the sky130A
-PDK under `$PDK_ROOT`. On such a machine:
+Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with its stock flow scripts under `$FLOW_HOME`, Magic,
+Netgen, KLayout with its Python module in `$PYTHON_EXE` and the sky130A PDK under `$PDK_ROOT`. On such a machine:
 
 ```
 apt-get install -y make python3 python3-pip time
-python3 -m pip install matplotlib klayout
+python3 -m pip install numpy matplotlib klayout
 make test
 ```
 
-The pip line serves `make plots` alone. `make test` builds the calibration logic for
-co-simulation, draws the core, runs the project's own tests, runs `signoff run` on each
-configuration in `signoff/`, and prints each channel bench's CPU time and each stage's time.
-`.ci/run` does the same from a fresh clone, prints the core count, and then prints
-`signoff/pending`. The last line of a
-`signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list, `signoff/pending`, which also names every part of the
-specification not built yet.
+NumPy serves the model bench, and matplotlib and klayout serve `make plots`. `make test` builds
+the calibration logic for co-simulation, compiles the Verilog-A model, draws the core, runs the
+project's own tests, runs `signoff run` on each configuration in `signoff/`, and prints each
+channel bench's CPU time and each stage's time. `.ci/run` does the same from a fresh clone,
+prints the core count, and then prints `signoff/pending`. The last line of a `signoff run` is its
+verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list, `signoff/pending`, which also names every part of the specification not built yet.
 
 | Command | What it runs |
 |---|---|
@@ -103,6 +103,8 @@ specification not built yet.
 | `make crossed` | block benches and ac, loop, noise and cal at twelve crossed corners, outside CI |
 | `make yield` | cal at ss_hot and ff_hot, 0 and 4 uA, over 40 seeds apart from CI's ten |
 | `make pdcap` | the tia bench at five corners over 0 to 10 pF of photodiode |
+| `make model` | compiles the Verilog-A model into build/lunet_channel.osdi |
+| `make records` | the model's records: pulse trains, ambient steps and 200 calibrations a corner |
 | `make plots` | the datasheet plots, including the layout of the core |
 
 ## Layout of the repository
@@ -113,7 +115,9 @@ specification not built yet.
 | layout/ | lunet_tia.py, the klayout.db script of the drawn core |
 | crossed/ | the configuration of the crossed corners, which CI does not run |
 | rtl/ | lunet_cal.sv and its co-simulation shell |
-| benches/ | ngspice decks, the logic's bridge subcircuit and the measurement scripts |
+| model/ | the Verilog-A channel model, its fitting bench and its records |
+| flow/ | the OpenROAD configuration, constraints and script of lunet_cal |
+| benches/ | ngspice decks, the logic's bridge subcircuit, the measurement scripts, and the logic testbenches in benches/logic/ |
 | signoff/ | lunet.toml, lunet_tia.toml, the copies of the locked limits and corners, and pending |
 | tests/ | tests of the measurement scripts and of the generated DAC netlist, and the planted faults |
 | doc/ | datasheet, design notes and the design review |

@@ -194,6 +194,82 @@ fb_p and fb_n 20 fF and vref 53 fF, which replace the former estimates for those
 
 ![Layout of lunet_tia](lunet_tia.png)
 
+## Channel model
+
+`model/lunet_channel.va` is a continuous-time Verilog-A model of the analog channel, compiled by
+OpenVAF (`make model`). Each TIA half is an op-amp of DC gain A0 and two poles with Rf and Cf
+round it and the input capacitance at its input, the dummy half carries the dummy capacitor, the
+post-amplifier and the buffer are a gain and a pole each, and the DAC sinks k + round/2 units
+from the signal input and the rest from the dummy input, with k read from the code pins through
+a tanh threshold at vdd/2. The comparator is not part of the model.
+
+The bench `model` fits every parameter at the corner it runs, from the blocks alone: the op-amp
+with its TIA load (A0 at 1 kHz, the gain at 10 MHz and the -135 degree point), the extracted
+lunet_tia with the real DAC at its input and the post-amplifier as its load (Rf from its network
+current, Cf and the input capacitance fitted together), the post-amplifier and buffer with the
+comparator as load, and the DAC at codes 0 and 63. It then runs the model and the transistor
+channel of the ac bench, and prints the bandwidth error. Figures from `signoff sim
+signoff/lunet.toml model --corner CORNER` on commit e6e4a51, nominal:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Bandwidth, model, MHz | 43.72 | 32.83 | 31.84 | 61.22 | 61.78 |
+| Bandwidth, transistors (extracted core), MHz | 44.53 | 33.02 | 32.18 | 62.43 | 63.35 |
+| Bandwidth error, % (row at most 10) | 1.80 | 0.59 | 1.07 | 1.93 | 2.47 |
+| Transimpedance, model, dBOhm (project row at least 90) | 93.670 | 95.319 | 95.208 | 91.895 | 91.635 |
+| Transimpedance, transistors (extracted core), dBOhm | 93.669 | 95.319 | 95.207 | 91.895 | 91.635 |
+| Op-amp A0 in place, dB | 49.61 | 50.29 | 48.46 | 49.78 | 45.14 |
+| Op-amp poles, MHz | 2.08, 497 | 2.02, 565 | 1.74, 411 | 2.62, 588 | 2.88, 372 |
+| Rf, kOhm | 14.01 | 15.39 | 16.73 | 11.73 | 12.75 |
+| Cf and input capacitance, fF | 323, 434 | 362, 310 | 362, 398 | 287, 484 | 276, 553 |
+| Post-amplifier gain and pole, MHz | 3.49, 487 | 3.84, 468 | 3.50, 398 | 3.40, 591 | 3.05, 508 |
+| Buffer gain and pole, MHz | 0.989, 284 | 0.989, 348 | 0.988, 220 | 0.989, 347 | 0.988, 228 |
+| Iu, nA | 87.1 | 84.5 | 86.8 | 87.7 | 89.4 |
+
+The model reads 0.6 to 2.5% low in bandwidth. The post-amplifier's gain rises by 0.9% before its
+pole, the op-amp's nulling zero lifts its phase above what two poles give, and in the core vref
+follows the summing node, so the dummy half widens the differential response. The second pole and
+the input capacitance are therefore effective values. Neither the model nor the transistors peak.
+A 1 uA step at tt rises in 7.80 ns in the model and 7.70 ns in the transistors. The model does
+not compress, so at code 0 it gives 266.9 mV against 262.8 mV. A bench run takes 12 to 17 CPU
+seconds a corner.
+
+![Model against transistors](model.png)
+
+## Calibration logic
+
+lunet_cal is checked in Icarus by the `logic` bench (`benches/logic/`), a self-checking testbench
+around a behavioural channel that follows the model's equations, with a comparator that decides
+on the falling edge. Five lanes run side by side, each with its own lunet_cal:
+
+| Lane | Iu | Zt | Bandwidth | Comparator offset | Threshold step | Comparator output |
+|---|---|---|---|---|---|---|
+| typical | 90 nA | 38 kOhm | 30 MHz | 0 | 15 mV | at the falling edge |
+| low_gain | 82.4 nA | 31.6 kOhm | 45 MHz | +4 mV | 20 mV | at the falling edge |
+| high_gain | 90 nA | 39.8 kOhm | 20 MHz | -4 mV | 10 mV | at the falling edge |
+| late | 90 nA | 38 kOhm | 45 MHz | +2 mV | 15 mV | one clock edge late |
+| late_slow | 90 nA | 38 kOhm | 20 MHz | +2 mV | 15 mV | one clock edge late |
+
+Each lane runs 422 cases: 256 seeded offsets and ambient currents over the range, 126 on both
+sides of every code boundary, eight all-light and all-dark cases beyond both ends, and 32 resets
+after each of the first 16 rising edges. Every case checks the code against a reference search of
+the settled channel, `overrange` exactly at code 0 or 63 and always at the ends, the residual
+within half a step plus the comparator offset, `done` 15 cycles after the first edge and within
+2 us, the reset values while `rst_n` is low, and known, held outputs after `done`. On commit
+292639b `sh benches/logic/logic.sh` printed 2110 cases, 0 failures and 2 listed misses. The misses
+are in the late_slow lane, where a decision taken 50 ns after the code change is 0.4 mV short of
+the settled output and the code ends one off the reference, with the residual inside its bound.
+The `reset` bench holds reset from time zero with the clock stopped and running, in mid-search
+and after `done`, with `comp` at 0, 1 and x, and found no unknown output in 1905 samples.
+
+`flow/run.sh` takes lunet_cal through the stock OpenROAD flow on sky130hd, with the slow corner
+at ss, 1.60 V, -40 C and the fast corner at ff, 1.95 V, -40 C (the nearest Liberty views outside
+1.71 to 1.89 V), a 5% derate on both, `comp` arriving 55 ns after the rising edge, and outputs
+switching within 10 ns of it. On commit d051c69 it gave 106 cells (15 flip-flops) in 901 um2 on
+a 60 x 60 um die, no violation after detailed routing, 7.860 ns of setup slack (the `done` output
+at the slow corner) and 0.163 ns of hold slack (the reset synchroniser at the fast corner), in
+122 s of wall time on two cores.
+
 ## Blocks
 
 | Block | Contents | Supply current |

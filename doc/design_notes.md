@@ -149,3 +149,30 @@ of the whole command.
 - **Synthesis aimed at 100 ps.** The stock flow takes the SDC's clock period as picoseconds, so
   our 100 ns clock gave ABC a 100 ps target. `flow/config.mk` sets ABC_CLOCK_PERIOD_IN_PS to
   100000. For this block the netlist was the same size either way (61 cells, 708 um2).
+
+## Channel model
+
+- **Second pole pushed away.** A least-squares two-pole fit of the op-amp put the second pole at
+  infinity, because the nulling-resistor zero lifts the phase to -80 degrees at 100 MHz. The
+  second pole is now placed where the op-amp bench's phase reaches -135 degrees, so it is an
+  effective value.
+- **Bandwidth from the dummy half.** Fitting the input capacitance alone to the TIA left ff_hot 6
+  to 11% low, and tuning it to the bandwidth gave 2 dB of peaking. In the extracted core vref
+  moves by about 0.3 times the summing node at 10 MHz, and the dummy output picks up 5.5 to 8% of
+  the signal output at 30 to 45 MHz, which widens the differential bandwidth by 3.5% at tt and 8%
+  at ff_hot. The model's vref is ideal, so Cf and the input capacitance are fitted together on the
+  differential output of the extracted TIA.
+- **TIA loaded by a capacitor.** With a capacitor in place of the post-amplifier, the TIA deck ran
+  0.75% slow at tt and 3% at ff_cold, because the post-amplifier's input couples one half into the
+  other. The TIA deck is loaded with the post-amplifier's schematic.
+- **Stale results after a crash.** When ngspice stopped on a BSIM4 error, `wrdata` left the
+  previous file in place. The bench deletes every output before each run and scans the log for
+  errors.
+- **Post-amplifier fault too small.** Load resistors at half their length left ss_cold at 90.07
+  dBOhm, inside the row. The planted fault draws them at a third of their length.
+- **Op-amp gain in place.** The op-amp bench, whose Rf ends on a capacitor, gives A0 of 55.6 dB at
+  tt, and in the TIA, where Rf returns to the virtual ground, the fit gives 49.6 dB (45.1 dB at
+  ff_hot). The plan's 60 dB is not met, and the rows are: the closed-loop transimpedance is set by
+  Rf, and the model with the fitted gain agrees with the transistors within 2.5%. The summing node
+  holds about 1.43 pF at 100 MHz (tt), so the op-amp input is near 0.4 pF, not the 60 fF of the
+  plan.
