@@ -3,7 +3,7 @@ CROSSED = $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossed/lunet_crossed.toml | 
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout model sim test unit signoff cputime review range crossed yield pdcap plots clean
+.PHONY: all logic layout model sim test unit signoff cputime review range crossed yield pdcap records plots clean
 
 all: logic layout model
 
@@ -88,6 +88,13 @@ yield: logic layout
 pdcap: layout
 	signoff sim signoff/lunet.toml tia --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
 	  --at cpd=0,0.05p,0.1p,0.2p,0.3p,0.5p,1p,2p,5p,10p -j 4 --out build/pdcap
+
+# MODEL RECORDS
+# Pulse trains, ambient steps and calibration over seeded offsets on the Verilog-A model, at every corner.
+records: logic layout model
+	python3 model/records.py pulses
+	python3 model/records.py ambient
+	python3 model/records.py calibration
 
 # DATASHEET PLOTS
 plots: logic layout
