@@ -236,6 +236,69 @@ seconds a corner.
 
 ![Model against transistors](model.png)
 
+## Records made with the model
+
+Runs too long for CI use the model with the calibration logic co-simulated from
+`build/lunet_cal.vvp` and a behavioural comparator. The comparator decides on the falling edge
+against 0 before `done` and against the threshold step of the comparator bench at that corner
+after it. `make records` (model/records.py) first runs the model and comparator benches at each
+corner, then the three records below. It ran on commit b0e6725 in 45 s of wall time with the
+benches' results reused (187 s with them), and every run ended without a failure.
+
+**Pulse trains.** After calibration at 2.5 uA of ambient, four pulses 1 us apart, each light edge
+30 ns before a falling clock edge so that a 150 ns pulse holds a counted sample. No comparator
+sample was wrong in any train at any corner (38 counted samples a train, the first after each
+light edge excused).
+
+| Corner | Threshold step, mV | Dark level, mV | Code | 1 uA pulse, mV | 0.6 uA pulse, mV | Margin at 1 and 0.6 uA, mV |
+|---|---|---|---|---|---|---|
+| tt | 14.69 | -3.38 | 46 | 48.25 | 28.95 | 30.18, 10.88 |
+| ss_cold | 15.79 | 0.42 | 46 | 58.34 | 35.00 | 42.97, 19.64 |
+| ss_hot | 18.07 | -3.44 | 46 | 57.60 | 34.56 | 36.08, 13.04 |
+| ff_cold | 12.22 | -3.41 | 46 | 39.33 | 23.60 | 23.70, 7.96 |
+| ff_hot | 13.62 | 1.62 | 45 | 38.17 | 22.90 | 26.17, 10.90 |
+
+The pulse is the output at the pulse's end above the dark level, equal at 150 and 400 ns, and
+the margin is the dark level plus the pulse less the step. The 0.6 uA pulse keeps 7.96 mV at
+ff_cold, where the transimpedance is lowest.
+
+**Ambient change after calibration.** After calibration at 0, 2 and 4 uA, the ambient rises in
+stairs of 20 nA held for 1 us each. The rise is the last stair at which no dark sample reads
+light. A second staircase falls with a 1 uA, 400 ns pulse on each stair, and the fall is the last
+stair at which every pulse sample still reads light.
+
+| Corner | Code at 0, 2, 4 uA | Residual, mV | Rise tolerated, nA | Fall tolerated, nA |
+|---|---|---|---|---|
+| tt | 31, 43, 54 | 2.10, -2.28, 1.74 | 260, 340, 260 | 720, 640, 720 |
+| ss_cold | 31, 43, 55 | 2.46, 0.83, -0.80 | 220, 240, 280 | 760, 740, 700 |
+| ss_hot | 31, 43, 54 | 2.50, -2.26, 2.99 | 260, 340, 260 | 720, 640, 720 |
+| ff_cold | 31, 43, 54 | 1.72, -2.38, 0.41 | 260, 360, 300 | 720, 620, 680 |
+| ff_hot | 31, 42, 54 | 1.71, 3.01, -2.52 | 300, 260, 420 | 680, 720, 560 |
+
+After calibration the channel tolerates a rise of the ambient light of 220 nA at every corner
+before a dark sample reads light, and a fall of 560 nA before a 1 uA pulse reads dark. A change
+beyond these needs a new calibration (a reset). The rise is the threshold step less the
+residual, over the transimpedance, so it follows the residual of each calibration. At 0 uA the
+falling staircase drives the photocurrent below zero, and stands for a drift of the offset.
+
+**Calibration over offsets and ambient light.** 200 calibrations a corner with seed 1, the same
+draws at every corner: ambient uniform from 0 to 4 uA, an input offset of sigma 0.28 uA (4 sigma
+is the 1.1 uA of design review case R8), and a comparator offset of sigma 1.33 mV (the 4 mV limit
+as 3 sigma).
+
+| Corner | Residual mean, mV | Sigma, mV | Range, mV | Within 15 mV | Codes | Overrange |
+|---|---|---|---|---|---|---|
+| tt | 0.00 | 2.94 | -6.43 to 7.75 | 200 of 200 | 30 to 56 | 0 |
+| ss_cold | -0.04 | 3.18 | -6.56 to 6.34 | 200 of 200 | 29 to 57 | 0 |
+| ss_hot | -0.08 | 3.30 | -7.37 to 7.55 | 200 of 200 | 30 to 56 | 0 |
+| ff_cold | -0.01 | 2.41 | -5.59 to 6.37 | 200 of 200 | 30 to 56 | 0 |
+| ff_hot | 0.27 | 2.37 | -5.13 to 6.35 | 200 of 200 | 30 to 56 | 0 |
+
+Every calibration took 1.551 us. Fixed cases at the ends of the range: 4 uA of ambient with
+1.1 uA of offset ends at code 60 or 61 with -4.03 to 4.22 mV, and 1.1 uA the other way at code 25
+with -2.55 to 0.65 mV, without `overrange`. Inputs beyond both ends (7 uA, and -7 uA) end at code
+63 and 0 with `overrange` asserted at every corner, and leave 51 to 100 mV at the output.
+
 ## Calibration logic
 
 lunet_cal is checked in Icarus by the `logic` bench (`benches/logic/`), a self-checking testbench
