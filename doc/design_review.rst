@@ -89,9 +89,9 @@ all five corners.
      - minor
      - The cap is kept.
      - ``make cputime`` (part of ``make test``) prints each channel bench's CPU time at tt, and
-       ``.ci/run`` prints each stage's time and the core count: 1281 s on 8 cores on commit
-       f4ff465 with the extracted core, with a cal run of 58.9 CPU seconds and a channel run of
-       133.3.
+       ``.ci/run`` prints each stage's time and the core count: 1177 s on 8 cores on commit
+       8ecb348, with the model, logic and flow benches and four planted faults, a cal run of
+       34.1 CPU seconds and a channel run of 125.8.
    * - S1
      - The loop bench opens each loop at the op-amp output. Once lunet_tia is extracted, the
        op-amp output and the output end of Rf and Cf are one net inside the drawn block, so no

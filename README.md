@@ -29,49 +29,78 @@ The core, `lunet_tia` (both op-amps with their Rf strings and Cf), is drawn by
 `layout/lunet_tia.py` and signed off by `signoff run signoff/lunet_tia.toml` with zero DRC errors
 in KLayout and Magic, an LVS match and a capacitance-only extraction. Every channel bench
 simulates that extraction. The other blocks are schematics with junction areas, and estimated
-wire loads stand for the runs between blocks.
+wire loads stand for the runs between blocks. The Verilog-A model (`model/`) is fitted from the
+block benches at each corner, and the calibration logic is checked in Icarus and taken through
+the stock OpenROAD flow (`flow/`).
 
-Each figure below comes from `signoff sim signoff/lunet.toml BENCH --corner CORNER --samples 0`
-(nominal devices, no mismatch) on commit e56dee5, with the bench named in the first column. The
-last row comes from `make pdcap` at 1 pF on the same commit. In CI, `signoff run
-signoff/lunet.toml` judges every row again with the mismatch runs, and `signoff run
-signoff/lunet_tia.toml` judges the last.
+Every figure below comes from `.ci/run` on a clean clone of commit 8ecb348, on a machine with 8
+cores, where both `signoff run signoff/lunet.toml` and `signoff run signoff/lunet_tia.toml` ended
+in SIGNOFF PASS. The channel benches run with nominal devices, and the cal and comparator rows
+over ten fixed mismatch seeds. The third column says what each figure simulates.
 
-| Row (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Transimpedance, dBOhm (ac), extracted core | at least 90 | 93.67 | 95.32 | 95.21 | 91.90 | 91.64 |
-| Bandwidth, MHz (ac), extracted core | at least 20, stretch 28 | 44.4 | 33.0 | 32.1 | 62.3 | 63.3 |
-| Loop phase margin, degrees, lower half (loop), extracted core | at least 50 | 85.2 | 91.1 | 88.3 | 78.7 | 61.7 |
-| Input noise, pA/rtHz, from .noise (noise), extracted core | at most 3, stretch 2.5 | 1.88 | 1.55 | 2.02 | 1.81 | 2.36 |
-| Residual offset at 0 uA, mV (cal), extracted core | within 15 | 2.06 | 2.49 | 2.48 | 1.67 | 1.59 |
-| Residual offset at 4 uA, mV (cal), extracted core | within 15 | 1.74 | -0.81 | 2.99 | 0.40 | -2.51 |
-| Final code at 0 and 4 uA (cal) | | 31, 54 | 31, 55 | 31, 54 | 31, 54 | 31, 54 |
-| Calibration time, us (cal), extracted core | at most 2 | 1.551 | 1.552 | 1.551 | 1.551 | 1.551 |
-| Wrong comparator samples (channel), extracted core | 0 | 0 | 0 | 0 | 0 | 0 |
-| Dark margin, mV (channel), extracted core | at least 2.7 | 18.7 | 15.6 | 22.3 | 16.5 | 12.5 |
-| Power, mW (power), extracted core | at most 8 at tt | 4.10 | | | | |
-| TIA loop phase margin, degrees (tia), lunet_tia alone, extracted | at least 50 | 86.9 | 94.2 | 91.1 | 80.3 | 63.1 |
+| Row (bench) | Limit | View | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Transimpedance, dBOhm (ac) | at least 90 | extracted core | 93.67 | 95.32 | 95.21 | 91.89 | 91.64 |
+| Bandwidth, MHz (ac) | at least 20, stretch 28 | extracted core | 44.4 | 33.0 | 32.1 | 62.3 | 63.3 |
+| Loop phase margin, degrees, lower half (loop) | at least 50 | extracted core | 85.2 | 91.1 | 88.3 | 78.7 | 61.7 |
+| Input noise, pA/rtHz, from .noise (noise) | at most 3, stretch 2.5 | extracted core | 1.88 | 1.55 | 2.02 | 1.81 | 2.36 |
+| Residual offset, mV, 0 and 4 uA, ten seeds (cal) | within 15 | extracted core | -3.88 to 4.25 | -5.16 to 4.98 | -4.70 to 5.74 | -5.16 to 3.78 | -4.55 to 4.61 |
+| Calibration time, us, ten seeds (cal) | at most 2 | extracted core | 1.551 | 1.552 | 1.551 | 1.551 | 1.551 |
+| Wrong comparator samples (channel) | 0 | extracted core | 0 | 0 | 0 | 0 | 0 |
+| Dark margin, mV (channel) | at least 2.7 | extracted core | 18.7 | 15.6 | 22.3 | 16.5 | 12.5 |
+| Power, mW (power) | at most 8 at tt | extracted core | 4.10 | | | | |
+| Model bandwidth error, % (model) | at most 10 | model against extracted core | 1.80 | 0.59 | 1.07 | 1.93 | 2.47 |
+| Model transimpedance, dBOhm (model) | at least 90 | model | 93.67 | 95.32 | 95.21 | 91.89 | 91.64 |
+| Threshold step, mV (comparator) | 10 to 20 | schematic | 14.7 | 15.8 | 18.1 | 12.2 | 13.6 |
+| DAC full scale, uA (dac) | at least 5.19 | schematic | 5.53 | 5.36 | 5.51 | 5.57 | 5.67 |
+| TIA loop phase margin, degrees (tia, in lunet_tia.toml) | at least 50 | extracted core alone | 86.9 | 94.2 | 91.1 | 80.3 | 63.1 |
+
+| Row (bench) | Limit | View | Figure |
+|---|---|---|---|
+| Failures of the self-checking testbench, 2110 cases (logic) | 0 | RTL in Icarus | 0, and 2 listed misses |
+| Unknown outputs after reset (reset) | 0 | RTL in Icarus | 0 |
+| Violations after detailed routing (flow) | 0 | routed, sky130hd | 0 |
+| Worst setup slack, slow and fast, 5% derate (flow) | at least 0 | routed, sky130hd | 7.860 ns |
+| Worst hold slack, slow and fast, 5% derate (flow) | at least 0 | routed, sky130hd | 0.163 ns |
+| Comparator offset at the buffer output, ten seeds at tt (comparator) | within 4 mV | schematic | -0.93 to 1.47 mV |
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and
-its devices are silent in transient. The residual offset includes the comparator's offset.
+its devices are silent in transient. The residual offset includes the comparator's offset. The
+two listed misses of the logic bench are cases of a comparator one clock edge late on a 20 MHz
+channel, which end one code off the settled reference with the residual inside its bound
+(design notes, section Calibration logic).
 
-The mismatch rows come from `.ci/run` on a clean clone of commit f4ff465, on a machine with 8
-cores. Over every corner, both ambient currents and the ten fixed seeds, the residual offset lies
-from -5.16 to 5.74 mV (worst at ss_hot, 4 uA) and the calibration time is at most 1.5515 us. The
-comparator offset over its own ten seeds at tt lies from -0.93 to 1.47 mV. The same run met every
-other row with the figures above, signed off lunet_tia with SIGNOFF PASS (phase margin 86.87 to
-63.06 degrees, 729 fF of wiring, 8091 um2), caught both planted faults, and left open only the
-parts in `signoff/pending`. `make test` took 1281 s on those 8 cores: 997 s for the rows of
-`signoff/lunet.toml`, 14 s for `signoff/lunet_tia.toml` and 257 s for the CPU-time stage. One
-`signoff sim` at tt took 6.5 CPU seconds for ac, 8.5 for loop, 7.3 for noise, 42.6 for power,
-133.3 for channel and 58.9 for cal.
+The same run caught all four planted faults: post-amplifier degeneration doubled (transimpedance
+89.41 dBOhm at ff_cold), post-amplifier loads at a third of their length (model transimpedance
+83.35 dBOhm at ff_hot), a search that ends one step early (2110 failures of the logic bench), and
+an Rf segment wired into the dummy string (LVS of lunet_tia). `make test` took 1177 s on the 8
+cores: 1029 s for `signoff/lunet.toml`, 15 s for `signoff/lunet_tia.toml` and 128 s for the
+CPU-time stage, which runs its benches side by side. One `signoff sim` at tt took 6.4 CPU seconds
+for ac, 7.0 for loop, 7.7 for noise, 12.7 for model, 34.1 for cal, 36.1 for power and 125.8 for
+channel, measured while the others ran.
 
-`signoff run signoff/lunet.toml` prints these rows as met "on the schematic", because each bench
-still holds schematic blocks. Its note lists the blocks that it simulated from SPICE, and
+`signoff run signoff/lunet.toml` prints the channel rows as met "on the schematic", because each
+bench still holds schematic blocks. Its note lists the blocks that it simulated from SPICE, and
 `lunet_tia` is not among them. Runs outside CI, with their commands and results, failures too,
-are in the datasheet: the twelve crossed corners (`make crossed`), 40 more mismatch seeds at
+are in the datasheet: the model's records of pulse trains, ambient steps and 200 calibrations a
+corner (`make records`), the twelve crossed corners (`make crossed`), 40 more mismatch seeds at
 ss_hot and ff_hot (`make yield`), and the photodiode capacitance over which the loop stays stable
 (`make pdcap`). More figures are in [doc/datasheet.md](doc/datasheet.md).
+
+## What remains open
+
+`signoff/pending` is empty: every row of the specification is built and met. These limits of
+the design are known and left as they are:
+
+- The op-amp's gain in place is 45 to 50 dB, below the 60 dB of the plan. The closed-loop
+  transimpedance is set by Rf, and every row is met with it.
+- The extraction is capacitance-only, so the gate resistance of the 20 um input fingers (about
+  19 Ohm a device, by hand) is not simulated. The drawn core has no dummy MOS fingers at the ends
+  of its strips, and its 0.5 um vdd rail, which carries about 0.9 mA an op-amp, has had no
+  electromigration check.
+- The model's outputs have no swing limit, so it cannot show overload recovery, and the
+  comparator is behavioural in the model's records.
+- The op-amp is not unity-gain stable. The loop keeps 45 degrees from 0.3 to 5 pF of photodiode.
 
 ## Setting up and testing
 

@@ -3,10 +3,12 @@
 LUNET turns a photodiode current into a differential voltage and nulls its own offset and the
 ambient light after reset. The core, lunet_tia, is drawn and every channel figure here is
 simulated with its extraction (capacitance only). The other blocks are schematics with junction
-areas, and estimated wire loads stand for the runs between blocks. Each figure names the bench
-that made it. Benches run with `signoff sim signoff/lunet.toml BENCH --corner CORNER` on commit
-e56dee5 unless a figure says otherwise; "nominal" means `--samples 0`, and "mismatch" means the
-ten fixed seeds that `signoff run` also uses.
+areas, and estimated wire loads stand for the runs between blocks. Each figure says what it
+simulates (extracted core, schematic, model, RTL or routed logic) and names the run that made it.
+"CI on 8ecb348" is `.ci/run` on a clean clone of commit 8ecb348 on 8 cores, which ended in
+SIGNOFF PASS for both configurations. Other runs are `signoff sim signoff/lunet.toml BENCH
+--corner CORNER` on the commit given; "nominal" means `--samples 0`, and "mismatch" means the ten
+fixed seeds that `signoff run` also uses.
 
 ## Ports
 
@@ -35,21 +37,32 @@ ten fixed seeds that `signoff run` also uses.
 
 ## Performance
 
-| Parameter | Bench | tt | Worst corner | Limit |
-|---|---|---|---|---|
-| Transimpedance | ac, nominal | 93.67 dBOhm | 91.64 dBOhm (ff_hot) | at least 90 dBOhm |
-| -3 dB bandwidth | ac, nominal | 44.4 MHz | 32.1 MHz (ss_hot) | at least 20 MHz, stretch 28 MHz |
-| Loop phase margin | loop, nominal | 85.2 degrees | 61.7 degrees (ff_hot) | at least 50 degrees |
-| Input noise, 1 kHz to 20 MHz, from .noise | noise, nominal | 1.88 pA/rtHz | 2.36 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
-| Output noise, rms | noise, nominal | 0.41 mV | 0.52 mV (ss_hot) | |
-| Residual offset, 0 and 4 uA | cal, nominal | 2.06, 1.74 mV | -2.51 to 2.99 mV (all corners) | within 15 mV |
-| Residual offset, 0 and 4 uA | cal, mismatch, CI on f4ff465 | | -5.16 to 5.74 mV (all corners) | within 15 mV |
-| Residual offset, 0 and 4 uA, 40 seeds apart from CI's | make yield | | -7.05 to 9.51 mV (ss_hot, ff_hot) | within 15 mV |
-| Calibration time from reset release | cal, nominal | 1.551 us | 1.552 us (ss_cold) | at most 2 us |
-| DAC full scale, 63 Iu | dac, nominal | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
-| Comparator threshold step at done | comparator, nominal | 14.7 mV | 12.2 to 18.1 mV | 10 to 20 mV |
-| Comparator offset at the buffer output | comparator, mismatch at tt, CI on f4ff465 | -0.93 to 1.47 mV | | within 4 mV |
-| Supply power, clock running | power, nominal | 4.10 mW | 4.32 mW (ff_hot) | at most 8 mW at tt |
+| Parameter | View | Run | tt | Worst corner | Limit |
+|---|---|---|---|---|---|
+| Transimpedance | extracted core | ac, nominal, CI on 8ecb348 | 93.67 dBOhm | 91.64 dBOhm (ff_hot) | at least 90 dBOhm |
+| -3 dB bandwidth | extracted core | ac, nominal, CI on 8ecb348 | 44.4 MHz | 32.1 MHz (ss_hot) | at least 20 MHz, stretch 28 MHz |
+| Loop phase margin | extracted core | loop, nominal, CI on 8ecb348 | 85.2 degrees | 61.7 degrees (ff_hot) | at least 50 degrees |
+| Input noise, 1 kHz to 20 MHz, from .noise | extracted core | noise, nominal, CI on 8ecb348 | 1.88 pA/rtHz | 2.36 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
+| Output noise, rms | extracted core | noise, nominal, CI on 8ecb348 | 0.41 mV | 0.52 mV (ss_hot) | |
+| Residual offset, 0 and 4 uA | extracted core | cal, nominal, e56dee5 | 2.06, 1.74 mV | -2.51 to 2.99 mV (all corners) | within 15 mV |
+| Residual offset, 0 and 4 uA | extracted core | cal, mismatch, CI on 8ecb348 | -3.88 to 4.25 mV | -5.16 to 5.74 mV (all corners) | within 15 mV |
+| Residual offset, 0 and 4 uA, 40 seeds apart from CI's | extracted core | make yield, e56dee5 | | -7.05 to 9.51 mV (ss_hot, ff_hot) | within 15 mV |
+| Residual offset, 200 seeded offsets and ambients | model | make records, b0e6725 | -6.43 to 7.75 mV | -7.37 to 7.55 mV (ss_hot) | within 15 mV |
+| Calibration time from reset release | extracted core | cal, mismatch, CI on 8ecb348 | 1.551 us | 1.552 us (ss_cold) | at most 2 us |
+| Wrong comparator samples, calibration then four 1 uA pulses | extracted core | channel, nominal, CI on 8ecb348 | 0 | 0 (every corner) | 0 |
+| Dark margin | extracted core | channel, nominal, CI on 8ecb348 | 18.7 mV | 12.5 mV (ff_hot) | at least 2.7 mV |
+| DAC full scale, 63 Iu | schematic | dac, nominal, CI on 8ecb348 | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
+| Comparator threshold step at done | schematic | comparator, nominal, CI on 8ecb348 | 14.7 mV | 12.2 to 18.1 mV | 10 to 20 mV |
+| Comparator offset at the buffer output | schematic | comparator, mismatch at tt, CI on 8ecb348 | -0.93 to 1.47 mV | | within 4 mV |
+| Supply power, clock running | extracted core | power, nominal, CI on 8ecb348 | 4.10 mW | | at most 8 mW at tt |
+| Supply power, clock running | extracted core | power, nominal, e56dee5 | | 4.32 mW (ff_hot) | |
+| Model bandwidth against the transistors | model against extracted core | model, nominal, CI on 8ecb348 | 1.80% | 2.47% (ff_hot) | at most 10% |
+| Model transimpedance | model | model, nominal, CI on 8ecb348 | 93.67 dBOhm | 91.64 dBOhm (ff_hot) | at least 90 dBOhm (project row) |
+| Ambient rise tolerated after calibration | model | make records, b0e6725 | 260 nA | 220 nA (ss_cold, 0 uA) | |
+| Logic testbench failures, 2110 cases | RTL in Icarus | logic, CI on 8ecb348 | 0, and 2 listed misses | | 0 |
+| Unknown outputs after reset | RTL in Icarus | reset, CI on 8ecb348 | 0 | | 0 |
+| Violations after detailed routing | routed, sky130hd | flow, CI on 8ecb348 | 0 | | 0 |
+| Setup and hold slack, slow and fast, 5% derate | routed, sky130hd | flow, CI on 8ecb348 | | 7.860 ns, 0.163 ns | at least 0 |
 
 The noise figure is the output noise from .noise, integrated from 1 kHz to 20 MHz, divided by the
 transimpedance at 100 kHz and by the square root of the band. It is an estimate, because ngspice
@@ -58,9 +71,7 @@ resistors give about 60% of the output noise power at tt (noise bench, device sh
 
 The residual offset is the mean of outp - outn in the dark over 200 ns after `done`, so it
 includes the comparator's own offset. `signoff run` in CI holds it, and the calibration time, over
-the ten fixed seeds at every corner and both ambient currents. The DAC and comparator
-figures above are from the nominal runs of commit 14fb690, before the core was drawn, and the CI
-run on f4ff465 gives the same values (5.36 uA at ss_cold, 12.2 to 18.1 mV).
+the ten fixed seeds at every corner and both ambient currents.
 
 ![Transimpedance over corners](transimpedance.png)
 
