@@ -147,8 +147,9 @@ of the whole command.
   32 MHz or more at every corner (ac, extracted), where the same lane at 45 MHz ends every case on
   the reference.
 - **A bench left on the old port list.** When `overrange` joined lunet_logic, the power bench
-  still instantiated it with twelve nodes, which ngspice rejects. A run of the power bench at tt
-  found it before CI, and every deck that instantiates lunet_logic now passes `overrange`.
+  still instantiated it with twelve nodes, which ngspice rejects. A search of the decks
+  found it before CI. Every deck that instantiates lunet_logic now passes `overrange`, and the
+  power bench at tt gave 4.10 mW again.
 - **Synthesis aimed at 100 ps.** The stock flow takes the SDC's clock period as picoseconds, so
   our 100 ns clock gave ABC a 100 ps target. `flow/config.mk` sets ABC_CLOCK_PERIOD_IN_PS to
   100000. For this block the netlist was the same size either way (61 cells, 708 um2).
