@@ -52,8 +52,8 @@ signoff: logic layout model
 # One run of each at tt, without mismatch, side by side; the cal row runs 100 of these.
 CPUTIME_BENCHES := ac loop noise power channel model
 cputime: logic model
-	@printf '%s\n' $(CPUTIME_BENCHES) cal | xargs -P 7 -I{} sh -c \
-	  'case {} in cal) at="--at iamb=4e-6";; *) at="";; esac; \
+	@printf '%s\n' $(CPUTIME_BENCHES) cal track | xargs -P 8 -I{} sh -c \
+	  'case {} in cal) at="--at iamb=4e-6";; track) at="--at drift=0.5e-6";; *) at="";; esac; \
 	  /usr/bin/time -f "cpu_s {} %U" signoff sim signoff/lunet.toml {} --corner tt --samples 0 $$at \
 	  --out build/cputime/{} >/dev/null'
 
@@ -90,11 +90,12 @@ pdcap: layout
 	  --at cpd=0,0.05p,0.1p,0.2p,0.3p,0.5p,1p,2p,5p,10p -j 4 --out build/pdcap
 
 # MODEL RECORDS
-# Pulse trains, ambient steps and calibration over seeded offsets on the Verilog-A model, at every corner.
+# Pulse trains, ambient steps, calibration over seeded offsets and drift with re-trim on the Verilog-A model, at every corner.
 records: logic layout model
 	python3 model/records.py pulses
 	python3 model/records.py ambient
 	python3 model/records.py calibration
+	python3 model/records.py drift
 
 # DATASHEET PLOTS
 plots: logic layout

@@ -15,7 +15,7 @@ ein_n in_n vref din 0 -0.5
 vdin din 0 0 ac 1
 
 * CHAIN
-* The comparator sits in its precharge phase (clk high) with done low.
+* The comparator sits in its precharge phase (clk high) with guard low.
 xpost in_p in_n mid_p mid_n ibn_post vdd 0 lunet_postamp
 xbuf mid_p mid_n outp outn ibn_buf vdd 0 lunet_buffer
 cload_p outp 0 200f
@@ -27,8 +27,8 @@ cw_post_n mid_n 0 20f
 cw_out_p outp 0 20f
 cw_out_n outn 0 20f
 rclk vdd clk 1k
-vdone done 0 0
-xcomp outp outn clk done comp ibp vdd 0 lunet_comparator
+vguard guard 0 0
+xcomp outp outn clk guard comp ibp vdd 0 lunet_comparator
 
 .control
 set num_threads=1

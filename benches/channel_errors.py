@@ -36,10 +36,10 @@ def value_at(times, values, moment):
     return values[low] + share * (values[high] - values[low])
 
 
-def judge(times, clock, comp, done, light, difference, pulse, ramp_start):
-    """Wrong comparator samples between done and ramp_start, and the dark margin from the ramp.
+def decisions(times, clock, comp, done, light, pulse):
+    """Each comparator decision after done, as (fall, read, decision, lit, excused).
 
-    Each decision is taken at a falling clock edge and read from comp just before the next
+    A decision is taken at a falling clock edge and read from comp just before the next
     rising edge, where the logic registers it. The first decision after each light edge is excused.
     """
     level = max(clock) / 2
@@ -50,7 +50,7 @@ def judge(times, clock, comp, done, light, difference, pulse, ramp_start):
     rises = crossings(times, clock, level, True)
     light_edges = crossings(times, light, LIGHT_SHARE * pulse, True) + crossings(times, light, LIGHT_SHARE * pulse, False)
 
-    errors, samples, dark, threshold = 0, 0, [], None
+    found = []
     for fall in falls:
         following = [moment for moment in rises if moment > fall]
         if not following:
@@ -58,8 +58,16 @@ def judge(times, clock, comp, done, light, difference, pulse, ramp_start):
         read = following[0] - 1e-9
         decision = value_at(times, comp, read) > level
         lit = value_at(times, light, fall) > LIGHT_SHARE * pulse
+        excused = any(edge < fall and not any(edge < other < fall for other in falls) for edge in light_edges)
+        found.append((fall, read, decision, lit, excused))
+    return found
+
+
+def judge(times, clock, comp, done, light, difference, pulse, ramp_start):
+    """Wrong comparator samples between done and ramp_start, and the dark margin from the ramp."""
+    errors, samples, dark, threshold = 0, 0, [], None
+    for fall, _, decision, lit, excused in decisions(times, clock, comp, done, light, pulse):
         if fall < ramp_start:
-            excused = any(edge < fall and not any(edge < other < fall for other in falls) for edge in light_edges)
             if excused:
                 continue
             samples += 1

@@ -17,11 +17,11 @@ ein_n in_n vref din 0 0.5
 vdin din dstep 0
 vstep dstep 0 pwl(0 0 1 0)
 
-* CLOCK AND DONE
+* CLOCK AND GUARD
 * The clock is high for the first 50 ns, so every run starts in the precharge phase.
 vclk clk_src 0 pulse({vdd} 0 49.5n 1n 1n 49n 100n)
 rclk clk_src clk 1k
-vdone done 0 0
+vguard guard 0 0
 
 * CHAIN
 xpost in_p in_n mid_p mid_n ibn_post vdd 0 lunet_postamp
@@ -34,7 +34,7 @@ cw_post_p mid_p 0 20f
 cw_post_n mid_n 0 20f
 cw_out_p outp 0 20f
 cw_out_n outn 0 20f
-xcomp outp outn clk done comp ibp vddc 0 lunet_comparator
+xcomp outp outn clk guard comp ibp vddc 0 lunet_comparator
 ccomp comp 0 5f
 
 .control
@@ -50,17 +50,17 @@ destroy all
 * (50 ns) sets comp to a known prior state, the trial level follows at 100 ns, and comp is read
 * 45 ns after the second falling edge. The trip point is taken at the buffer output, and a search
 * that never sees both decisions reports 1000 mV.
-* Cases: 1 rising from comp = 0, 2 falling from comp = 1, 3 rising with done high
+* Cases: 1 rising from comp = 0, 2 falling from comp = 1, 3 rising with guard high
 foreach case_id 1 2 3
-  let done_level = 0
+  let guard_level = 0
   let prior = -5m
   if $case_id = 2
     let prior = 5m
   end
   if $case_id = 3
-    let done_level = $supply
+    let guard_level = $supply
   end
-  alter vdone = done_level
+  alter vguard = guard_level
   alter @vstep[pwl] = [ 0 $&prior 100n $&prior 101n 0 196n 0 ]
   set lo = -0.006
   set hi = 0.012
@@ -106,7 +106,7 @@ end
 * DECISION TIME AND OPERATING POINT
 * comp is forced low at the first falling edge, then the input moves to about 1 mV above the
 * trip point during the precharge phase, and the second falling edge (150 ns) sets comp high.
-alter vdone = 0
+alter vguard = 0
 alter vdin = 0
 let over = $trip_input + 0.3m
 alter @vstep[pwl] = [ 0 -5m 100n -5m 101n $&over 200n $&over ]

@@ -18,9 +18,9 @@ rrst reset rst_n 1k
 .ends lunet_clocks
 
 * STATIC TRIM
-* Code 31 with the rounding cell on the signal side, done asserted and the clock held high,
+* Code 31 with the rounding cell on the signal side, the threshold step on and the clock held high,
 * as after calibration with no ambient light.
-.subckt lunet_trimmed clk c5 c4 c3 c2 c1 c0 round done vdd vss
+.subckt lunet_trimmed clk c5 c4 c3 c2 c1 c0 round guard vdd vss
 vc5 c5 vss 0
 vc4 c4 vdd 0
 vc3 c3 vdd 0
@@ -28,6 +28,6 @@ vc2 c2 vdd 0
 vc1 c1 vdd 0
 vc0 c0 vdd 0
 vround round vdd 0
-vdone done vdd 0
+vguard guard vdd 0
 rclk clk vdd 1k
 .ends lunet_trimmed

@@ -1,4 +1,4 @@
-.subckt lunet_comparator in_p in_n clk done comp ibp vdd vss
+.subckt lunet_comparator in_p in_n clk guard comp ibp vdd vss
 
 * BIAS MIRROR
 xm_bias ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; 2 units of 5 uA
@@ -16,12 +16,12 @@ xr_load_p pre_p vss vss sky130_fd_pr__res_high_po w=1.41 l=61.3  ; 14.4 kOhm, 0.
 xr_load_n pre_n vss vss sky130_fd_pr__res_high_po w=1.41 l=61.3  ; 14.4 kOhm, 0.65 V at 45 uA for the latch inputs
 
 * THRESHOLD STEP
-* With done high, 20 uA enters src_p and moves the threshold by 20 uA x 750 Ohm, whatever gm is.
-* With done low it enters the degeneration midpoint, which moves neither side.
-xm_step_on step done_b src_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; lvt, the sources sit 0.5 V under vdd at ss_cold
-xm_step_off step done mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; lvt, the sources sit 0.5 V under vdd at ss_cold
-xm_done_p done_b done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm_done_n done_b done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* With guard high, 20 uA enters src_p and moves the threshold by 20 uA x 750 Ohm, whatever gm is.
+* With guard low it enters the degeneration midpoint, which moves neither side.
+xm_step_on step guard_b src_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; lvt, the sources sit 0.5 V under vdd at ss_cold
+xm_step_off step guard mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; lvt, the sources sit 0.5 V under vdd at ss_cold
+xm_guard_p guard_b guard vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm_guard_n guard_b guard vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CLOCK BUFFER
 * Three inverters, so ckb is high while clk is low

@@ -5,7 +5,8 @@ The plan was read against the specification before design work began, and each f
 as a concrete failing case. The table keeps each case, its severity, the fix taken into the design
 and the run that covers it. Runs named ``signoff sim BENCH`` are made with
 ``signoff sim signoff/lunet.toml BENCH --corner CORNER``; ``make review`` runs the block benches at
-all five corners.
+all five corners. The T cases come from a second reading, of the background re-trim and of
+drawing every block, made in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -125,3 +126,37 @@ all five corners.
      - Crossed corners in a configuration of the project's own, outside CI.
      - ``make crossed`` runs every block bench and ac, loop, noise and cal at twelve crossings.
        Nothing failed, and the table is in the datasheet.
+   * - T1
+     - Drift at one step a re-trim at ss_cold (9.8 mV a step, 9.9 mV of drift a period). One
+       re-trim cut short by ``track`` leaves the next test B at 22.3 mV and the dark samples
+       after it at 16.4 and 17.4 mV, over the 15.8 mV threshold step, in every later period.
+     - blocks the re-trim mode's function
+     - The drift that the channel follows is rated at half a step a re-trim, 0.085 uA/us with a
+       1 us period and a 600 ns gap, so every second re-trim can recover one that was cut short.
+     - Rows ``track_errors`` and ``track_residual`` on the ``track`` bench at every corner, with
+       the ambient ramped by +0.5 and -0.5 uA over 6 us and the third re-trim cut short while
+       test B is set. The ``logic`` bench ramps faster than one step a re-trim and requires the
+       code to follow one step a re-trim, monotonically. ``make records`` (drift) finds the
+       fastest ramp followed at each corner on the model.
+   * - T2
+     - Drawing every block with today's fingers takes the channel from 351 to over 500 extracted
+       devices, a cal run to 65 to 75 CPU seconds and a channel run to 240 to 280.
+     - erodes CI time
+     - Each block is drawn with no more fingers than its matching needs, and a block that breaks
+       the caps of 60 s for cal and 180 s for any deck is redrawn before the next is started.
+     - Not built yet: only lunet_tia is drawn. ``make cputime`` in ``make test`` prints the CPU
+       time of each channel bench, now with ``track``.
+   * - T3
+     - Drawing ``lunet_afe_open`` as one cell removes the estimated wire loads that the model
+       bench reads from ``circuits/lunet_afe.spice``, so the ``model_agreement`` row fails.
+     - blocks model agreement once the top level is drawn
+     - The model bench lists the drawn parent among its cells and takes each net's wiring from
+       its extraction, less the blocks' own capacitance.
+     - Not built yet: the top level is not drawn. The ``model`` bench at every corner once it is.
+   * - T4
+     - A bias row holding vref within 10% of nominal fails at ss_cold, because vref follows the
+       post-amplifier's Vgs (0.85 to 1.02 V over the corners).
+     - blocks the drawn bias block's row
+     - The row holds each output current within 10% of nominal and vref from 0.80 to 1.10 V.
+     - Not built yet: lunet_bias is not drawn. The ``bias`` bench on its extraction at every
+       corner once it is.

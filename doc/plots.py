@@ -16,9 +16,15 @@ from wrdata import real_vectors  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
-def simulate(bench, corner):
-    subprocess.run(["signoff", "sim", "signoff/lunet.toml", bench, "--corner", corner, "--samples", "0"], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
-    return os.path.join(ROOT, "build", "signoff", f"lunet.sim.{bench}", "spec", bench, corner)
+def simulate(bench, corner, parameter=None):
+    command = ["signoff", "sim", "signoff/lunet.toml", bench, "--corner", corner, "--samples", "0"]
+    run = corner
+    if parameter:
+        name, value = parameter
+        command += ["--at", f"{name}={value:g}"]
+        run = f"{corner}_{name}_{value:g}"
+    subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    return os.path.join(ROOT, "build", "signoff", f"lunet.sim.{bench}", "spec", bench, run)
 
 
 # TRANSIMPEDANCE
@@ -56,6 +62,34 @@ def channel():
     lower.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "channel.png"), dpi=90)
+
+
+# AMBIENT DRIFT WITH RE-TRIM
+def track():
+    folder = simulate("track", "tt", ("drift", 0.5e-6))
+    time, (clock, comp, done, track, light, difference, code) = real_vectors(os.path.join(folder, "track.txt"), 7)
+    microseconds = [moment * 1e6 for moment in time]
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 5.2), sharex=True,
+                                                  gridspec_kw={"height_ratios": [2, 1, 1.2]})
+    upper.plot(microseconds, [value * 1e3 for value in difference], linewidth=0.8)
+    upper.set_ylabel("outp - outn (mV)")
+    upper.set_ylim(-20, 75)
+    upper.grid(True, alpha=0.3)
+    upper.set_title("Ambient up 0.5 uA over 6 us at tt, extracted core (track bench)", fontsize=10)
+    middle.step(microseconds, code, where="post", linewidth=0.8)
+    middle.set_ylabel("code")
+    middle.set_ylim(44, 50)
+    middle.grid(True, alpha=0.3)
+    lower.plot(microseconds, [value * 1e6 for value in light], label="light pulse (uA)")
+    lower.plot(microseconds, [value / max(track) + 1.5 for value in track], label="track")
+    lower.plot(microseconds, [value / max(comp) + 3 for value in comp], label="comp")
+    lower.set_xlabel("Time (us)")
+    lower.set_xlim(1.5, 9.5)
+    lower.set_ylim(-0.3, 5.6)
+    lower.set_yticks([])
+    lower.legend(loc="upper left", fontsize=7, ncol=3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "track.png"), dpi=90)
 
 
 # MODEL AGAINST TRANSISTORS
@@ -109,5 +143,6 @@ def core_layout():
 if __name__ == "__main__":
     transimpedance()
     channel()
+    track()
     model_agreement()
     core_layout()

@@ -10,11 +10,15 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 set outside [at_mean_arrival clk]
-set switches [get_ports {code[*] round done overrange}]
+set switches [get_ports {code[*] round done guard overrange}]
 
 # The comparator latches on the falling edge at 50 ns and settles within 5 ns.
 set_input_delay {*}$outside -max 55 [get_ports comp]
 set_input_delay {*}$outside -min 50 [get_ports comp]
+
+# The host drives track from the same clock and changes it 2 to 10 ns after the rising edge.
+set_input_delay {*}$outside -max 10 [get_ports track]
+set_input_delay {*}$outside -min 2 [get_ports track]
 
 # The outputs must switch within 10 ns of the edge, so the DAC and the threshold settle long before the comparator decides.
 set_output_delay {*}$outside -max 90 $switches

@@ -237,12 +237,12 @@ vprobe_p drive_p in_p 0
 vprobe_mid mid_p buffer_p 0
 
 * CHAIN
-* The comparator sits as in the static trim of the ac bench, with the clock high and done high.
+* The comparator sits as in the static trim of the ac bench, with the clock high and guard high.
 xpost in_p in_n mid_p mid_n ib_post vdd 0 lunet_postamp
 xbuffer buffer_p mid_n outp outn ib_buf vdd 0 lunet_buffer
 rclk vdd clk 1k
-vdone done vdd 0
-xcomp outp outn clk done comp ib_comp vdd 0 lunet_comparator
+vguard guard vdd 0
+xcomp outp outn clk guard comp ib_comp vdd 0 lunet_comparator
 cw_post_p mid_p 0 {wires['post_p']}
 cw_post_n mid_n 0 {wires['post_n']}
 cw_out_p outp 0 {wires['out_p']}
@@ -404,7 +404,7 @@ def model_deck(sim, card):
 * The fixture's reference current has no bias block to feed, so it ends in a source.
 xfixture pd ibias outp outn 0 lunet_fixture
 vibias ibias 0 0
-xtrim clk code5 code4 code3 code2 code1 code0 round done vdd 0 lunet_trimmed
+xtrim clk code5 code4 code3 code2 code1 code0 round guard vdd 0 lunet_trimmed
 vdd vdd 0 {{vdd}}
 ipd 0 pd dc 0 ac 1 pwl(0 0 20n 0 21n {PULSE})
 nchannel pd code5 code4 code3 code2 code1 code0 round outp outn vdd 0 channel

@@ -20,6 +20,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from channel_errors import LIGHT_SHARE, crossings, value_at  # noqa: E402
+from track_errors import host_reads  # noqa: E402
 
 RECORDS = os.path.join(ROOT, "build", "records")
 OSDI = os.path.join(ROOT, "build", "lunet_channel.osdi")
@@ -60,10 +61,36 @@ CAL_ENDS = ((4e-6, 1.1e-6, False), (0.0, -1.1e-6, False), (4e-6, 3e-6, True), (0
 RESIDUAL_WINDOW = (150e-9, 350e-9)  # after done, as in benches/cal.sp
 RESIDUAL_LIMIT = 15e-3
 
+# Host schedule of benches/track.sp. Every period from HOST_START a light slot starts 2 ns after
+# a rising clock edge, the beam is blocked in the odd slots, and track is high from the end of
+# each slot to the start of the next.
+HOST_START = 2.052e-6
+HOST_PERIOD = 1e-6
+HOST_SLOT = 400e-9
+HOST_LIGHT = 1e-6
+TRACK_EDGE = 1e-9
+DRIFT_AMBIENT = 2.5e-6
+DRIFT_SLOPES = (0.05, 0.085, 0.1, 0.13, 0.17, 0.2, 0.25, 0.3, 0.4, 0.5)  # uA/us
+DRIFT_RATED = 0.085                 # uA/us, half a step a re-trim
+RISE_WITHOUT_TRIM = 220e-9          # worst rise tolerated in the ambient record
+RAMP_START = HOST_START + HOST_PERIOD
+RAMP_HEIGHT = 1.2e-6
+SETTLE_PERIODS = 6
+DRIFT_WINDOW = (150e-9, 350e-9)     # in the last slot, which is dark
+FLICKER_MEAN = 2e-6
+FLICKER_AMPLITUDE = 1e-6
+FLICKER_PERIOD = 80e-6              # peak slope under the rated drift
+FLICKER_POINT = 0.5e-6
+MAINS_FLICKER = 100.0
+# Drift keeps the deck's 0.5 ns print step and 20 ns limit. The clock edges set the time step, so
+# a 10 ns print step or a 50 ns limit changed neither the points (31k) nor the CPU time (3 s) of
+# the 83 us flicker run at tt.
+
 NGSPICE_ERRORS = re.compile(r"\berror\b|\bwarning\b|\bfatal\b|aborted|singular matrix|timestep too small"
                             r"|no such|not found|unable|mismatched|can't|cannot", re.I)
-COLUMNS = ["time", "clk", "rst_n", "comp", "done", "ambient", "light", "difference",
+COLUMNS = ["time", "clk", "rst_n", "comp", "track", "done", "guard", "ambient", "light", "difference",
            "code5", "code4", "code3", "code2", "code1", "code0", "round", "overrange"]
+CODE_BITS = ("code5", "code4", "code3", "code2", "code1", "code0")
 
 
 class RecordError(Exception):
@@ -210,9 +237,9 @@ def pulse_points(starts, current, width):
 
 class Case:
     def __init__(self, name, corner, stop, ambient, light=((0, 0),), offset_current=0.0, comparator_offset=0.0,
-                 pulse=None, **details):
+                 pulse=None, track=((0, 0),), **details):
         self.name, self.corner, self.stop = name, corner, stop
-        self.ambient, self.light = ambient, light
+        self.ambient, self.light, self.track = ambient, light, track
         self.offset_current, self.comparator_offset = offset_current, comparator_offset
         self.pulse = pulse
         self.details = details
@@ -264,9 +291,9 @@ def simulate(case, folder, corner):
         template = Template(handle.read())
     text = template.substitute(
         vdd=f"{corner['vdd']:g}", fixture=FIXTURE, card=os.path.join(folder, "params.sp"), vvp=VVP, osdi=OSDI,
-        ambient=pwl(case.ambient), light=pwl(case.light), offset_current=f"{case.offset_current:.6g}",
-        comparator_offset=f"{case.comparator_offset:.6g}", step=f"{corner['step']:.6g}", stop=f"{case.stop:.6g}",
-        data=data)
+        ambient=pwl(case.ambient), light=pwl(case.light), track=pwl(case.track),
+        offset_current=f"{case.offset_current:.6g}", comparator_offset=f"{case.comparator_offset:.6g}",
+        step=f"{corner['step']:.6g}", stop=f"{case.stop:.6g}", data=data)
     with open(deck, "w") as handle:
         handle.write(text)
     result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, capture_output=True, text=True)
@@ -334,8 +361,7 @@ def calibration_result(wave):
     if not done:
         raise RecordError("done never rises")
     start, end = (done[0] + offset for offset in RESIDUAL_WINDOW)
-    code = sum(32 >> bit for bit, name in enumerate(["code5", "code4", "code3", "code2", "code1", "code0"])
-               if wave.final(name))
+    code = sum(32 >> bit for bit, name in enumerate(CODE_BITS) if wave.final(name))
     return {"done": done[0], "time_us": (done[0] - release[0]) * 1e6, "code": code,
             "round": int(wave.final("round")), "overrange": int(wave.final("overrange")),
             "residual_mv": wave.average("difference", start, end) * 1e3}
@@ -623,6 +649,243 @@ def record_calibration(corners, folder, jobs, count, seed):
     return fields, rows, [head, ""] + lines, problems
 
 
+# DRIFT
+def slot_starts(slots):
+    return [HOST_START + index * HOST_PERIOD for index in range(slots)]
+
+
+def host_schedule(slots, vdd):
+    """Light and track of the host for the given number of slots, as PWL points."""
+    starts = slot_starts(slots)
+    light = pulse_points(starts[::2], HOST_LIGHT, HOST_SLOT)
+    track = [(0, 0)]
+    for start in starts:
+        rise, fall = start + HOST_SLOT, start + HOST_PERIOD
+        track += [(rise, 0), (rise + TRACK_EDGE, vdd), (fall, vdd), (fall + TRACK_EDGE, 0)]
+    return light, track
+
+
+def slots_after(moment, settle):
+    """Slots up to settle periods past moment, ending on a dark one."""
+    last = math.ceil((moment - HOST_START) / HOST_PERIOD - 1e-9) + settle
+    return last + 2 - last % 2
+
+
+def flicker_level(moment):
+    # The phase starts at 30 degrees, so the sinusoid leaves the calibration ambient without a jump.
+    phase = math.asin((DRIFT_AMBIENT - FLICKER_MEAN) / FLICKER_AMPLITUDE)
+    return FLICKER_MEAN + FLICKER_AMPLITUDE * math.sin(2 * math.pi * (moment - HOST_START) / FLICKER_PERIOD + phase)
+
+
+def flicker_slope():
+    """Peak slope of the flicker in uA/us, and its ratio to mains flicker of the same depth."""
+    peak = 2 * math.pi * FLICKER_AMPLITUDE / FLICKER_PERIOD
+    return peak, FLICKER_PERIOD ** -1 / MAINS_FLICKER
+
+
+def drift_cases(corners):
+    cases = []
+    for corner in corners:
+        vdd = corners[corner]["vdd"]
+        for sign, direction in ((1, "up"), (-1, "down")):
+            for slope in DRIFT_SLOPES:
+                end = RAMP_START + RAMP_HEIGHT / slope
+                slots = slots_after(end, SETTLE_PERIODS)
+                light, track = host_schedule(slots, vdd)
+                ambient = [(0, DRIFT_AMBIENT), (RAMP_START, DRIFT_AMBIENT), (end, DRIFT_AMBIENT + sign * RAMP_HEIGHT)]
+                cases.append(Case(f"ramp_{direction}_{slope:g}", corner, slot_starts(slots)[-1] + HOST_SLOT, ambient,
+                                  light, pulse=HOST_LIGHT, track=track, kind=f"ramp {direction}", slope=slope,
+                                  slots=slots))
+        slots = slots_after(HOST_START + FLICKER_PERIOD, 1)
+        stop = slot_starts(slots)[-1] + HOST_SLOT
+        moments = np.arange(HOST_START, stop + FLICKER_POINT, FLICKER_POINT)
+        ambient = [(0, DRIFT_AMBIENT)] + [(moment, flicker_level(moment)) for moment in moments]
+        light, track = host_schedule(slots, vdd)
+        cases.append(Case("flicker", corner, stop, ambient, light, pulse=HOST_LIGHT, track=track, kind="flicker",
+                          slope=flicker_slope()[0], slots=slots))
+    return cases
+
+
+def code_at(wave, moment):
+    return sum(32 >> bit for bit, name in enumerate(CODE_BITS) if wave.at(name, moment) > wave.vdd / 2)
+
+
+def highest(wave, name, start, end):
+    times = wave.arrays["time"]
+    inside = wave.arrays[name][(times > start) & (times < end)].tolist()
+    return max([wave.at(name, start), wave.at(name, end)] + inside)
+
+
+def drift_result(wave, slots):
+    """Host reads over the given number of slots, the codes kept in them, and the residual in the last one.
+
+    A read is wrong where its decision differs from the light. Every slot must hold a read, and
+    the last one must be dark with track low through the residual window.
+    """
+    lists = wave.lists
+    reads = host_reads(lists["time"], lists["clk"], lists["comp"], lists["done"], lists["track"], lists["light"],
+                       HOST_LIGHT)
+    starts = slot_starts(slots)
+    counted = [0] * slots
+    for fall, _, _ in reads:
+        index = math.floor((fall - HOST_START) / HOST_PERIOD)
+        if 0 <= index < slots:
+            counted[index] += 1
+    if 0 in counted:
+        raise RecordError(f"the slot at {starts[counted.index(0)] * 1e6:.3f} us holds no read")
+    if slots % 2:
+        raise RecordError("the last slot is lit, so it gives no residual")
+    start, end = (starts[-1] + offset for offset in DRIFT_WINDOW)
+    if highest(wave, "track", start, end) > wave.vdd / 2:
+        raise RecordError("track is high in the residual window")
+    if highest(wave, "light", start, end) > LIGHT_SHARE * HOST_LIGHT:
+        raise RecordError("the residual window holds light")
+
+    wrong = [fall for fall, decision, lit in reads if decision != lit]
+    codes = [code_at(wave, moment + HOST_SLOT / 2) for moment in starts]
+    return {"samples": len(reads), "dark_samples": sum(not lit for _, _, lit in reads), "errors": len(wrong),
+            "missed": sum(lit and not decision for _, decision, lit in reads),
+            "false_light": sum(decision and not lit for _, decision, lit in reads),
+            "first_wrong_us": wrong[0] * 1e6 if wrong else None, "start_code": codes[0],
+            "end_code": code_at(wave, (start + end) / 2), "code_min": min(codes), "code_max": max(codes),
+            "residual_mv": wave.average("difference", start, end) * 1e3}
+
+
+def evaluate_drift(case):
+    result = calibration_result(case.wave)
+    check_start(result, HOST_START)
+    return drift_result(case.wave, case.details["slots"])
+
+
+def fastest_passing(outcomes):
+    """The fastest slope below the first that fails or could not be run, and that first one.
+
+    outcomes holds (slope, result), result being pass, fail or error. Either answer is None
+    where there is no such slope.
+    """
+    if not outcomes:
+        raise RecordError("no slope was run")
+    passed = None
+    for slope, result in sorted(outcomes):
+        if result not in ("pass", "fail", "error"):
+            raise RecordError(f"slope {slope:g} has the result {result}")
+        if result != "pass":
+            return passed, (slope, result)
+        passed = slope
+    return passed, None
+
+
+def card_value(card, name):
+    found = re.findall(rf"^\+\s*{name}\s*=\s*(\S+)\s*$", card, re.M)
+    try:
+        value = float(found[-1])
+    except (IndexError, ValueError):
+        raise RecordError(f"the model card gives no {name}")
+    if not math.isfinite(value) or value <= 0:
+        raise RecordError(f"the model card gives {name} = {found[-1]}")
+    return value
+
+
+def record_drift(corners, folder, jobs):
+    step_rates = {corner: 2 * card_value(data["card"], "iu") / HOST_PERIOD for corner, data in corners.items()}
+    cases = drift_cases(corners)
+    run_cases(cases, folder, corners, jobs, evaluate_drift)
+    fields = ["corner", "case", "slope_ua_per_us", "result", "errors", "samples", "dark_samples", "missed",
+              "false_light", "first_wrong_us", "start_code", "end_code", "code_min", "code_max", "residual_mv",
+              "step_mv", "step_rate_ua_per_us", "error"]
+    rows, problems = [], []
+    for case in cases:
+        details = case.details
+        row = {"corner": case.corner, "case": details["kind"], "slope_ua_per_us": f"{details['slope']:.4g}",
+               "step_mv": f"{corners[case.corner]['step'] * 1e3:.3f}",
+               "step_rate_ua_per_us": f"{step_rates[case.corner]:.4f}", "error": ""}
+        label = f"{case.corner} {details['kind']} {details['slope']:.4g} uA/us"
+        if case.error:
+            details["result"] = "error"
+            problems.append(f"{label}: {case.error}")
+            rows.append({**row, "result": "error", "error": case.error})
+            continue
+        details["result"] = "pass" if details["errors"] == 0 else "fail"
+        if details["errors"]:
+            problems.append(f"{label}: {details['errors']} wrong of {details['samples']} ({details['missed']} light "
+                            f"read dark, {details['false_light']} dark read light), the first at "
+                            f"{details['first_wrong_us']:.3f} us")
+        counts = ("errors", "samples", "dark_samples", "missed", "false_light", "start_code", "end_code", "code_min",
+                  "code_max")
+        first = details["first_wrong_us"]
+        rows.append({**row, "result": details["result"], **{name: details[name] for name in counts},
+                     "first_wrong_us": "" if first is None else f"{first:.3f}",
+                     "residual_mv": f"{details['residual_mv']:.3f}"})
+
+    # ramp tables
+    lines = [f"{'corner':8} {'ramp':5} {'step rate':>9} {'tolerated':>9} {'first failing':>13} {'wrong':>9} "
+             f"{'residual mV':>11} {'codes':>7}"]
+    grid = [f"{'corner':8} {'ramp':5} " + " ".join(f"{slope:>5g}" for slope in DRIFT_SLOPES)]
+    for corner in corners:
+        for direction in ("up", "down"):
+            mine = {case.details["slope"]: case for case in cases
+                    if case.corner == corner and case.details["kind"] == f"ramp {direction}"}
+            grid.append(f"{corner:8} {direction:5} " + " ".join(
+                f"{'error' if mine[slope].error else mine[slope].details['errors']:>5}" for slope in DRIFT_SLOPES))
+            passed, stopped = fastest_passing([(slope, case.details["result"]) for slope, case in mine.items()])
+            if passed is None or passed < DRIFT_RATED:
+                problems.append(f"{corner} ramp {direction}: the rated {DRIFT_RATED:g} uA/us is not shown to be "
+                                "tolerated")
+            tolerated = "none" if passed is None else f"{passed:g}"
+            failing, wrong = "none", ""
+            if stopped:
+                failing = f"{stopped[0]:g}"
+                details = mine[stopped[0]].details
+                wrong = "error" if stopped[1] == "error" else f"{details['errors']} of {details['samples']}"
+            elif passed is not None:
+                tolerated = f">={passed:g}"
+            text = f"{corner:8} {direction:5} {step_rates[corner]:9.3f} {tolerated:>9} {failing:>13} {wrong:>9}"
+            if passed is not None:
+                details = mine[passed].details
+                text += (f" {details['residual_mv']:11.2f} "
+                         f"{details['start_code']:>3}-{details['end_code']:<3}")
+            lines.append(text.rstrip())
+
+    # flicker table
+    peak, ratio = flicker_slope()
+    flicker_stop = slot_starts(slots_after(HOST_START + FLICKER_PERIOD, 1))[-1] + HOST_SLOT
+    flicker = [f"{'corner':8} {'result':6} {'wrong':>9} {'codes':>7} {'residual mV':>11} {'code':>4}"]
+    for case in cases:
+        if case.details["kind"] != "flicker":
+            continue
+        details = case.details
+        if case.error:
+            flicker.append(f"{case.corner:8} error  {case.error}")
+            continue
+        flicker.append(f"{case.corner:8} {details['result']:6} {details['errors']:>4} of {details['samples']:<4}"
+                       f"{details['code_min']:>3}-{details['code_max']:<3} {details['residual_mv']:11.2f} "
+                       f"{details['end_code']:>4}")
+
+    head = (f"Ambient drift on the model channel with the background re-trim, after calibration at "
+            f"{DRIFT_AMBIENT * 1e6:g} uA. From {HOST_START * 1e6:g} us the host repeats a {HOST_PERIOD * 1e6:g} us "
+            f"period: a {HOST_SLOT * 1e9:.0f} ns slot with a {HOST_LIGHT * 1e6:g} uA pulse, the beam blocked in every "
+            f"second slot, then track high for the rest of the period. The host reads comp only while track is low, "
+            f"and a read is wrong where it differs from the light. The plan rates the drift at {DRIFT_RATED:g} uA/us. "
+            f"Without the re-trim the channel tolerates a rise of {RISE_WITHOUT_TRIM * 1e9:.0f} nA (ambient record), "
+            f"which the rated drift covers in {RISE_WITHOUT_TRIM / DRIFT_RATED * 1e6:.1f} us.")
+    ramps = (f"Ramps of {RAMP_HEIGHT * 1e6:g} uA up and down from {RAMP_START * 1e6:g} us, then at least "
+             f"{SETTLE_PERIODS} periods at the final ambient. Tolerated is the fastest slope in uA/us with no wrong "
+             f"read below the first failing one. The step rate is one code step (2 Iu of the model card) a period. "
+             f"A ramp above it falls behind by more every period, so it passes here only because it ends before "
+             f"its lag uses up the margin under the threshold step. The residual is the mean output from "
+             f"{DRIFT_WINDOW[0] * 1e9:.0f} to {DRIFT_WINDOW[1] * 1e9:.0f} ns into the last slot, which is dark, and "
+             f"the codes are those of the first and last slots, both for the tolerated ramp.")
+    flicker_head = (f"Lamp flicker from {(FLICKER_MEAN - FLICKER_AMPLITUDE) * 1e6:g} to "
+                    f"{(FLICKER_MEAN + FLICKER_AMPLITUDE) * 1e6:g} uA with a period of {FLICKER_PERIOD * 1e6:g} us, "
+                    f"run to {flicker_stop * 1e6:.2f} us. It stands for {MAINS_FLICKER:g} Hz flicker of the same "
+                    f"depth, which is too long to simulate, at {ratio:.0f} times its peak slope "
+                    f"({peak:.4f} uA/us against {peak / ratio:.6f} uA/us). The codes are those kept in the slots, "
+                    f"and the residual and code are taken in the last slot.")
+    lines = ([head, "", ramps, ""] + lines + ["", "Wrong reads at each slope in uA/us:", ""] + grid
+             + ["", flicker_head, ""] + flicker)
+    return fields, rows, lines, problems
+
+
 # OUTPUT
 def write_record(name, folder, fields, rows, lines, problems, corners):
     with open(os.path.join(folder, f"{name}.csv"), "w", newline="") as handle:
@@ -642,7 +905,7 @@ def write_record(name, folder, fields, rows, lines, problems, corners):
 
 def main():
     parser = argparse.ArgumentParser(description="Records of the LUNET channel made with its Verilog-A model")
-    parser.add_argument("record", choices=["pulses", "ambient", "calibration"])
+    parser.add_argument("record", choices=["pulses", "ambient", "calibration", "drift"])
     parser.add_argument("--corner", default=",".join(CORNERS), help="corners, with commas between them")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"processes at a time, at most {JOBS}")
     parser.add_argument("--count", type=int, default=CAL_COUNT, help="calibrations at each corner")
@@ -666,6 +929,8 @@ def main():
             outcome = record_pulses(corners, folder, options.jobs)
         elif options.record == "ambient":
             outcome = record_ambient(corners, folder, options.jobs)
+        elif options.record == "drift":
+            outcome = record_drift(corners, folder, options.jobs)
         else:
             outcome = record_calibration(corners, folder, options.jobs, options.count, options.seed)
     except (RecordError, OSError, ValueError, tomllib.TOMLDecodeError) as error:

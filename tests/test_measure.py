@@ -11,6 +11,7 @@ sys.path.insert(0, BENCHES)
 import channel_errors  # noqa: E402
 import loop_margin  # noqa: E402
 import noise_shares  # noqa: E402
+import track_errors  # noqa: E402
 import wrdata  # noqa: E402
 
 
@@ -226,6 +227,118 @@ class ChannelErrors(unittest.TestCase):
             Channel(threshold=0.5).write(folder)
             result = run("channel_errors.py", folder, "1e-6", "6.2e-6")
         self.assertNotEqual(result.returncode, 0)
+
+
+# TRACK ERRORS
+class Track:
+    """Synthetic track record: a light slot and a track gap in each 1 us period from 2.052 us."""
+
+    def __init__(self, vdd=1.8, dark=0.004, wrong=(), blocked=(1, 3), short=(), raised=()):
+        self.vdd, self.dark, self.wrong, self.raised = vdd, dark, set(wrong), dict(raised)
+        self.blocked, self.short = set(blocked), set(short)
+        self.start, self.stop = 2.052e-6, 7.5e-6
+
+    def period(self, moment):
+        return int((moment - self.start) // 1e-6), (moment - self.start) % 1e-6
+
+    def light(self, moment):
+        index, phase = self.period(moment)
+        return 1e-6 if moment >= self.start and index not in self.blocked and index < 5 and phase < 400e-9 else 0.0
+
+    def track(self, moment):
+        index, phase = self.period(moment)
+        end = 700e-9 if index in self.short else 1000e-9
+        return self.vdd if moment >= self.start and index < 5 and 400e-9 <= phase < end else 0.0
+
+    def difference(self, moment):
+        return self.dark + self.raised.get(self.period(moment)[0], 0.0) + 0.047 * self.light(moment) * 1e6
+
+    def record(self):
+        times = [index * STEP for index in range(int(self.stop / STEP))]
+        # rising edges at 50 ns + k x 100 ns, so fall k comes at k x 100 ns
+        clock = [self.vdd if ((moment - PERIOD / 2) % PERIOD) < PERIOD / 2 else 0.0 for moment in times]
+        done = [self.vdd if moment > 1.85e-6 else 0.0 for moment in times]
+        comp, state, fall = [], 0.0, 0
+        for index, moment in enumerate(times):
+            if index and clock[index - 1] > 0 and clock[index] == 0:
+                fall += 1
+                decided = self.light(moment) > 0
+                state = self.vdd if decided != (fall in self.wrong) else 0.0
+            comp.append(state)
+        code = [46.0 if moment < 5e-6 else 47.0 for moment in times]
+        return (times, clock, comp, done, [self.track(moment) for moment in times],
+                [self.light(moment) for moment in times], [self.difference(moment) for moment in times], code)
+
+    def write(self, folder):
+        columns = self.record()
+        with open(os.path.join(folder, "track.txt"), "w") as handle:
+            for row in zip(*columns):
+                handle.write(" ".join(f"{row[0]:.6e} {value:.6e}" for value in row[1:]) + "\n")
+
+
+class TrackErrors(unittest.TestCase):
+    WINDOW = ("7.2e-6", "7.4e-6")
+
+    def judge(self, track, window=WINDOW):
+        with tempfile.TemporaryDirectory() as folder:
+            track.write(folder)
+            result = run("track_errors.py", folder, "1e-6", *window)
+        return result
+
+    def figures(self, track):
+        result = self.judge(track)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return figures(result.stdout)
+
+    def test_clean_record(self):
+        found = self.figures(Track())
+        self.assertEqual(found["errors"], 0)
+        # two reads after done, three in each of the five slots and three after the last gap
+        self.assertEqual(found["samples"], 2 + 5 * 3 + 3)
+        self.assertEqual(found["dark_samples"], 2 + 2 * 3 + 3)
+        self.assertAlmostEqual(found["residual_mv"], 4.0, places=2)
+        self.assertAlmostEqual(found["dark_max_mv"], 4.0, places=2)
+        self.assertEqual(found["start_code"], 46)
+        self.assertEqual(found["final_code"], 47)
+
+    def test_wrong_read_is_counted(self):
+        # fall 22 is the second decision in the first lit slot, fall 33 the second in a blocked one
+        found = self.figures(Track(wrong=(22, 33)))
+        self.assertEqual(found["errors"], 2)
+
+    def test_track_high_and_first_edge_after_it_are_not_read(self):
+        clean = self.figures(Track())
+        # falls 26 and 27 lie in the first gap with track high, fall 31 is read at the first
+        # rising edge after track falls, and fall 41 is the first after a light edge
+        found = self.figures(Track(wrong=(26, 27, 31, 41)))
+        self.assertEqual(found["errors"], 0)
+        self.assertEqual(found["samples"], clean["samples"])
+
+    def test_cut_gap_adds_dark_reads(self):
+        clean = self.figures(Track())
+        found = self.figures(Track(short=(1,)))
+        self.assertEqual(found["samples"], clean["samples"] + 2)
+        self.assertEqual(self.figures(Track(short=(1,), wrong=(39,)))["errors"], 1)
+
+    def test_highest_dark_read_in_either_order(self):
+        self.assertAlmostEqual(self.figures(Track(raised=((1, 0.006), (3, 0.002))))["dark_max_mv"], 10.0, places=2)
+        self.assertAlmostEqual(self.figures(Track(raised=((1, 0.002), (3, 0.006))))["dark_max_mv"], 10.0, places=2)
+
+    def test_residual_follows_dark_level(self):
+        self.assertAlmostEqual(self.figures(Track(dark=-0.006))["residual_mv"], -6.0, places=2)
+
+    def test_track_high_in_window_fails(self):
+        self.assertNotEqual(self.judge(Track(), ("6.5e-6", "6.7e-6")).returncode, 0)
+
+    def test_missing_and_garbled_records_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertNotEqual(run("track_errors.py", folder, "1e-6", *self.WINDOW).returncode, 0)
+            Track().write(folder)
+            with open(os.path.join(folder, "track.txt"), "a") as handle:
+                handle.write("7.6e-06 1.8 7.6e-06\n")
+            result = run("track_errors.py", folder, "1e-6", *self.WINDOW)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("errors", result.stdout)
 
 
 # NOISE SHARES

@@ -5,17 +5,23 @@ module lunet_cal_reset_tb;
     localparam logic [1:0] DARK   = 2'd0;
     localparam logic [1:0] LIGHT  = 2'd1;
     localparam logic [1:0] RANDOM = 2'd2;
+    localparam logic [1:0] UNKNOWN = 2'd3;
+    localparam logic [1:0] LOW     = 2'd0;
+    localparam logic [1:0] HIGH    = 2'd1;
 
     logic       clk;
     logic       clock_running;
     logic       rst_n;
     logic       comp;
+    logic       track;
     logic [5:0] code;
     logic       round;
     logic       done;
+    logic       guard;
     logic       overrange;
-    logic [8:0] outputs;
+    logic [9:0] outputs;
     int         seed;
+    int         track_seed;
     int         samples;
     int         unknown_outputs;
 
@@ -23,13 +29,15 @@ module lunet_cal_reset_tb;
         .clk       (clk),
         .rst_n     (rst_n),
         .comp      (comp),
+        .track     (track),
         .code      (code),
         .round     (round),
         .done      (done),
+        .guard     (guard),
         .overrange (overrange)
     );
 
-    assign outputs = {code, round, done, overrange};
+    assign outputs = {code, round, done, guard, overrange};
 
     // CLOCK
     // Toggles on every multiple of 50 ns while running and holds its level while stopped,
@@ -50,7 +58,7 @@ module lunet_cal_reset_tb;
         #5;
         forever begin
             samples++;
-            for (int index = 0; index < 9; index++)
+            for (int index = 0; index < 10; index++)
                 if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown_outputs++;
             #10;
         end
@@ -59,11 +67,20 @@ module lunet_cal_reset_tb;
     // SEARCH
     // Counts rising edges from the current one. The comparator output stays unknown until
     // the falling edge after the fourth, where a comparator that has just come out of
-    // reset with the clock takes the first decision that the logic uses.
-    task automatic search(input logic [1:0] kind, input int rising_edges);
+    // reset with the clock takes the first decision that the logic uses. Track is set after
+    // every rising edge, to 0, 1 or x or to one of them at random, and runs on after done
+    // through re-trims.
+    task automatic search(input logic [1:0] kind, input int rising_edges, input logic [1:0] track_kind);
         for (int count = 1; count <= rising_edges; count++) begin
             @(posedge clk);
             if (count < rising_edges) begin
+                #2;
+                case (track_kind)
+                    LOW:     track = 1'b0;
+                    HIGH:    track = 1'b1;
+                    UNKNOWN: track = 1'bx;
+                    default: track = pick($unsigned($random(track_seed)) % 3);
+                endcase
                 @(negedge clk) #2;
                 if (count >= 4) begin
                     case (kind)
@@ -76,20 +93,42 @@ module lunet_cal_reset_tb;
         end
     endtask
 
-    // Reset held with the clock in its current state, with comp at 0, 1 and x in turn.
+    function automatic logic pick(input int index);
+        case (index)
+            0:       return 1'b0;
+            1:       return 1'b1;
+            default: return 1'bx;
+        endcase
+    endfunction
+
+    // From a rising edge, track set 2 ns later and held for the given number of rising edges,
+    // with comp at random on every falling edge
+    task automatic hold_track(input logic level, input int rising_edges);
+        #2 track = level;
+        repeat (rising_edges) begin
+            @(negedge clk) #2 comp = $unsigned($random(seed)) % 2;
+            @(posedge clk);
+        end
+    endtask
+
+    // Reset held with the clock in its current state, with comp and track at 0, 1 and x in
+    // every pairing.
     task automatic hold_reset();
         rst_n = 1'b0;
-        comp  = 1'b0;
-        #100 comp = 1'b1;
-        #100 comp = 1'bx;
-        #100;
+        for (int index = 0; index < 9; index++) begin
+            comp  = pick(index % 3);
+            track = pick(index / 3);
+            #40;
+        end
     endtask
 
     initial begin
         seed          = 7;
+        track_seed    = 11;
         clock_running = 1'b0;
         rst_n         = 1'b0;
         comp          = 1'bx;
+        track         = 1'bx;
 
         // From time zero, clock stopped
         #302 hold_reset();
@@ -99,43 +138,57 @@ module lunet_cal_reset_tb;
         repeat (3) @(negedge clk);
         #2 hold_reset();
         @(negedge clk) #32 rst_n = 1'b1;
-        search(LIGHT, 24);
+        search(LIGHT, 24, HIGH);
 
         // Asserted again after done and in mid-search, clock running
         @(negedge clk) #2 hold_reset();
         @(negedge clk) #62 rst_n = 1'b1;
-        search(RANDOM, 7);
+        search(RANDOM, 7, UNKNOWN);
         #22 hold_reset();
         @(negedge clk) #12 rst_n = 1'b1;
-        search(RANDOM, 24);
+        search(RANDOM, 24, RANDOM);
 
         // A 10 ns reset pulse in mid-search
         @(negedge clk) #2 rst_n = 1'b0;
         #10 rst_n = 1'b1;
-        search(RANDOM, 11);
+        search(RANDOM, 11, HIGH);
         #22 rst_n = 1'b0;
         #10 rst_n = 1'b1;
-        search(DARK, 24);
+        search(DARK, 24, UNKNOWN);
 
         // Clock stopped low in mid-search, reset asserted and released while it is stopped
         @(negedge clk) #2 rst_n = 1'b0;
         #200 rst_n = 1'b1;
-        search(RANDOM, 9);
+        search(RANDOM, 9, RANDOM);
         @(negedge clk) #2 clock_running = 1'b0;
         #200 hold_reset();
         rst_n = 1'b1;
         #200 clock_running = 1'b1;
-        search(RANDOM, 24);
+        search(RANDOM, 24, LOW);
 
         // Clock stopped high in mid-search
         @(negedge clk) #2 rst_n = 1'b0;
         #100 rst_n = 1'b1;
-        search(RANDOM, 6);
+        search(RANDOM, 6, HIGH);
         #2 clock_running = 1'b0;
         #200 hold_reset();
         rst_n = 1'b1;
         #200 clock_running = 1'b1;
-        search(LIGHT, 24);
+        search(LIGHT, 24, RANDOM);
+
+        // Re-trims with comp and track at random, then x on track while a re-trim runs, while
+        // idle after one and while armed
+        search(RANDOM, 80, RANDOM);
+        hold_track(1'b0, 2);
+        hold_track(1'b1, 2);
+        hold_track(1'bx, 6);
+        hold_track(1'b0, 2);
+        hold_track(1'b1, 6);
+        hold_track(1'bx, 4);
+        hold_track(1'b0, 2);
+        hold_track(1'bx, 4);
+        hold_track(1'b1, 6);
+        hold_track(1'b0, 2);
 
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", unknown_outputs);

@@ -13,6 +13,8 @@ module lunet_cal_lane #(
 ) (
     input logic clk,
     input logic rst_n,
+    input logic track,
+    input logic window,           // every re-trim completed now must step with the ramp
     input real  offset_current,
     input real  ambient_current
 );
@@ -24,6 +26,7 @@ module lunet_cal_lane #(
     logic [5:0] code;
     logic       round;
     logic       done;
+    logic       guard;
     logic       overrange;
     logic       comp;
     real        vout;
@@ -32,9 +35,11 @@ module lunet_cal_lane #(
         .clk       (clk),
         .rst_n     (rst_n),
         .comp      (comp),
+        .track     (track),
         .code      (code),
         .round     (round),
         .done      (done),
+        .guard     (guard),
         .overrange (overrange)
     );
 
@@ -51,7 +56,7 @@ module lunet_cal_lane #(
         .ambient_current (ambient_current),
         .code            (code),
         .round           (round),
-        .done            (done),
+        .guard           (guard),
         .comp            (comp),
         .vout            (vout)
     );
@@ -66,11 +71,34 @@ module lunet_cal_lane #(
     logic    final_seen;
     logic [5:0] final_code;
     logic    final_round;
+    logic    final_guard;
     logic    final_overrange;
+    int      search_reference; // reference code of the input at done
     int      not_reset;        // samples with rst_n low and an output off its reset value
-    int      early;            // samples before done with round or overrange set
+    int      early;            // samples before done with round, guard or overrange set
     int      unknown_after;    // samples after done with an unknown output
     int      changed_after;    // samples after done with outputs off their final values
+
+    // Re-trim record
+    int         direction;     // +1 or -1 while the ambient ramps up or down, else 0
+    int         retrims;
+    int         cuts;
+    int         skipped;       // re-trims that moved the code by more than one step
+    int         reversed;      // re-trims that moved the code against the ramp
+    int         stalled;       // re-trims that did not step toward a reference two or more codes away
+    int         window_retrims;
+    int         window_missed; // re-trims in the window that did not take exactly one step
+    int         sequence_off;  // samples after done with outputs off the re-trim model
+    string      first_off;
+    string      notes;
+    logic [5:0] held_code;
+    logic       held_overrange;
+    logic [5:0] twin_code;
+    real        twin_cycles;
+
+    // Verdict
+    string reasons;
+    string known;
 
     initial begin
         cases    = 0;
@@ -79,14 +107,30 @@ module lunet_cal_lane #(
     end
 
     task automatic begin_case();
-        release_time  = -1.0;
-        first_edge    = -1.0;
-        done_time     = -1.0;
-        final_seen    = 1'b0;
-        not_reset     = 0;
-        early         = 0;
-        unknown_after = 0;
-        changed_after = 0;
+        release_time     = -1.0;
+        first_edge       = -1.0;
+        done_time        = -1.0;
+        final_seen       = 1'b0;
+        search_reference = -1;
+        not_reset        = 0;
+        early            = 0;
+        unknown_after    = 0;
+        changed_after    = 0;
+        direction        = 0;
+        retrims          = 0;
+        cuts             = 0;
+        skipped          = 0;
+        reversed         = 0;
+        stalled          = 0;
+        window_retrims   = 0;
+        window_missed    = 0;
+        sequence_off     = 0;
+        first_off        = "";
+        notes            = "";
+    endtask
+
+    task automatic follow(input int ramp_direction);
+        direction = ramp_direction;
     endtask
 
     always @(posedge rst_n) begin
@@ -100,63 +144,193 @@ module lunet_cal_lane #(
         if (rst_n === 1'b1 && first_edge < 0.0) first_edge = $realtime;
 
     always @(posedge done)
-        if (rst_n === 1'b1 && done_time < 0.0) done_time = $realtime;
-
-    // OUTPUT SAMPLES
-    // Every 10 ns at 5 ns past the decade, away from clock edges and from the
-    // testbench's reset changes, which fall on 2 ns past the decade. Unknown bits are found
-    // by reduction xor, because $isunknown of a concatenation returns 1 in Icarus 12 and 13.
-    initial begin
-        #5;
-        forever begin
-            if (rst_n === 1'b0) begin
-                if ({code, round, done, overrange} !== 9'b0) not_reset++;
-            end else if (rst_n === 1'b1 && done === 1'b1) begin
-                if (^{code, round, done, overrange} === 1'bx) unknown_after++;
-                if (!final_seen) begin
-                    final_seen      = 1'b1;
-                    final_code      = code;
-                    final_round     = round;
-                    final_overrange = overrange;
-                end else if ({code, round, overrange} !== {final_code, final_round, final_overrange}) begin
-                    changed_after++;
-                end
-            end else if (rst_n === 1'b1 && done === 1'b0) begin
-                if (round !== 1'b0 || overrange !== 1'b0) early++;
-            end
-            #10;
+        if (rst_n === 1'b1 && done_time < 0.0) begin
+            done_time        = $realtime;
+            search_reference = reference_code();
         end
-    end
 
     // REFERENCE SEARCH
     // Counts the codes from 1 to 63 at which the settled channel reads light with the
     // rounding cell on the dummy side. A monotonic channel gives the code that a plain
     // successive-approximation search must end on.
-    function automatic int reference_code();
+    function automatic bit light_at(input int k);
         real input_current;
-        int  light;
         input_current = offset_current + ambient_current;
+        return TRANSIMPEDANCE * (input_current - (2.0 * k - 63.5) * UNIT_CURRENT) + COMP_OFFSET > 0.0;
+    endfunction
+
+    function automatic int reference_code();
+        int light;
         light = 0;
         for (int k = 1; k <= 63; k++)
-            if (TRANSIMPEDANCE * (input_current - (2.0 * k - 63.5) * UNIT_CURRENT) + COMP_OFFSET > 0.0)
-                light++;
+            if (light_at(k)) light++;
         return light;
     endfunction
 
-    // CASE VERDICT
-    task automatic end_case(input string label, input int index, input int end_code);
-        string reasons;
-        string known;
-        int    expected;
-        real   input_current;
-        real   bound;
-        real   cycles;
+    // RE-TRIM MODEL
+    // Steps on every rising edge after done, from track and comp as the logic samples them,
+    // and gives the outputs due until the next edge.
+    logic       model_on = 1'b0;
+    int         model_edge;       // rising edges since the re-trim started, -1 while idle
+    logic       model_armed;
+    logic [5:0] model_kept;
+    logic       model_light_a;
+    logic [5:0] model_code;
+    logic       model_overrange;
+    int         model_reference;  // reference code when the re-trim started
+    logic [5:0] start_code;       // the logic's own code when the re-trim started
+    logic [9:0] model_outputs;
+    logic       sampled_track;
+    logic       sampled_comp;
+    logic       completed;
 
-        reasons       = "";
-        known         = "";
-        expected      = reference_code();
-        input_current = offset_current + ambient_current;
-        bound         = TRANSIMPEDANCE * UNIT_CURRENT + (COMP_OFFSET < 0.0 ? -COMP_OFFSET : COMP_OFFSET);
+    assign model_outputs = {model_code, model_edge < 0, 1'b1, model_edge < 0, model_overrange};
+
+    always @(negedge rst_n) model_on = 1'b0;
+
+    always @(posedge clk) begin
+        sampled_track = track;
+        sampled_comp  = comp;
+        completed     = 1'b0;
+
+        if (rst_n === 1'b1 && !model_on && done === 1'b1) begin
+            model_on        = 1'b1;
+            model_edge      = -1;
+            model_armed     = 1'b1;
+            model_code      = code;
+            model_overrange = overrange;
+        end
+
+        if (rst_n === 1'b1 && model_on) begin
+            if (model_edge < 0) begin
+                if (sampled_track === 1'b1 && model_armed) begin
+                    model_edge      = 0;
+                    model_kept      = model_code;
+                    model_armed     = 1'b0;
+                    model_reference = reference_code();
+                    start_code      = code;
+                end else if (sampled_track === 1'b0) begin
+                    model_armed = 1'b1;
+                end
+            end else if (sampled_track === 1'b0) begin
+                model_code  = model_kept;
+                model_edge  = -1;
+                model_armed = 1'b1;
+                cuts++;
+            end else begin
+                model_edge++;
+                if (model_edge == 2) begin
+                    model_light_a = sampled_comp;
+                    model_code    = (model_kept == 6'd63) ? 6'd63 : model_kept + 6'd1;
+                end else if (model_edge == 4) begin
+                    model_edge = -1;
+                    completed  = 1'b1;
+                    if (model_light_a === 1'b0 && sampled_comp === 1'b0) begin
+                        model_overrange = (model_kept == 6'd0);
+                        model_code      = model_overrange ? model_kept : model_kept - 6'd1;
+                    end else if (model_light_a === 1'b1 && sampled_comp === 1'b1) begin
+                        model_overrange = (model_kept == 6'd63);
+                        model_code      = model_overrange ? model_kept : model_kept + 6'd1;
+                    end else begin
+                        model_overrange = 1'b0;
+                        model_code      = model_kept;
+                    end
+                end
+            end
+        end
+
+        // The move is read from the logic itself once its edge has passed, so these checks hold
+        // even where the logic has left the model.
+        if (completed) begin
+            #1 judge_retrim();
+        end
+    end
+
+    task automatic judge_retrim();
+        int kept;
+        int moved_to;
+        int reference;
+
+        kept      = start_code;
+        moved_to  = code;
+        reference = reference_code();
+        retrims++;
+        if (moved_to - kept > 1 || moved_to - kept < -1) skipped++;
+        if (direction != 0 && (moved_to - kept) * direction < 0) reversed++;
+        if ((model_reference >= kept + 2 && reference >= kept + 2 && moved_to != kept + 1)
+            || (model_reference <= kept - 2 && reference <= kept - 2 && moved_to != kept - 1))
+            stalled++;
+        if (window) begin
+            window_retrims++;
+            if (moved_to != kept + direction) window_missed++;
+        end
+    endtask
+
+    // OUTPUT SAMPLES
+    // Every 10 ns at 5 ns past the decade, away from clock edges and from the
+    // testbench's reset and track changes, which fall on 2 ns past the decade, and from ambient
+    // steps on 7 ns past it. Unknown bits are found by reduction xor, because $isunknown of a
+    // concatenation returns 1 in Icarus 12 and 13.
+    initial begin
+        #5;
+        forever begin
+            if (rst_n === 1'b0) begin
+                if ({code, round, done, guard, overrange} !== 10'b0) not_reset++;
+            end else if (rst_n === 1'b1 && done === 1'b1) begin
+                if (^{code, round, done, guard, overrange} === 1'bx) unknown_after++;
+                if (!final_seen) begin
+                    final_seen      = 1'b1;
+                    final_code      = code;
+                    final_round     = round;
+                    final_guard     = guard;
+                    final_overrange = overrange;
+                end else if ({code, round, guard, overrange}
+                             !== {final_code, final_round, final_guard, final_overrange}) begin
+                    changed_after++;
+                end
+            end else if (rst_n === 1'b1 && done === 1'b0) begin
+                if (round !== 1'b0 || guard !== 1'b0 || overrange !== 1'b0) early++;
+            end
+
+            if (rst_n === 1'b1 && model_on && {code, round, done, guard, overrange} !== model_outputs) begin
+                if (sequence_off == 0)
+                    first_off = $sformatf(", first at %.0f ns with code %0d round %b done %b guard %b overrange %b against %0d %b %b %b %b",
+                                          $realtime, code, round, done, guard, overrange, model_code,
+                                          model_outputs[3], model_outputs[2], model_outputs[1], model_outputs[0]);
+                sequence_off++;
+            end
+            #10;
+        end
+    end
+
+    // STATE CHECKS
+    task automatic hold_state();
+        held_code      = code;
+        held_overrange = overrange;
+    endtask
+
+    task automatic expect_held(input string when);
+        if (code !== held_code || overrange !== held_overrange || round !== 1'b1 || guard !== 1'b1)
+            notes = {notes, $sformatf(", code %0d overrange %b round %b guard %b %s, against %0d %b 1 1",
+                                      code, overrange, round, guard, when, held_code, held_overrange)};
+    endtask
+
+    task automatic expect_state(input string when, input int want_code, input logic want_overrange);
+        if (code !== want_code[5:0] || overrange !== want_overrange)
+            notes = {notes, $sformatf(", code %0d overrange %b %s, against %0d %b",
+                                      code, overrange, when, want_code, want_overrange)};
+    endtask
+
+    // At code 0, overrange must follow test A alone, light at code 0 with the rounding cell on
+    // the dummy side.
+    task automatic expect_bottom(input string when);
+        expect_state(when, 0, !light_at(0));
+    endtask
+
+    // CASE VERDICT
+    // The search as seen at done, against the reference code given
+    task automatic judge_search(input int expected);
+        real cycles;
 
         if (done_time < 0.0 || !final_seen) begin
             reasons = {reasons, ", no done"};
@@ -170,30 +344,45 @@ module lunet_cal_lane #(
                 known = {known, $sformatf(", code %0d against reference %0d", final_code, expected)};
             else if (final_code !== expected[5:0])
                 reasons = {reasons, $sformatf(", code %0d against reference %0d", final_code, expected)};
-            if (end_code >= 0 && final_code !== end_code[5:0])
-                reasons = {reasons, $sformatf(", code %0d against end of range %0d", final_code, end_code)};
-            if (end_code >= 0 && final_overrange !== 1'b1)
-                reasons = {reasons, $sformatf(", overrange %b at the end of the range", final_overrange)};
             if (final_overrange !== (final_code == 6'd0 || final_code == 6'd63))
                 reasons = {reasons, $sformatf(", overrange %b at code %0d", final_overrange, final_code)};
             if (final_round !== 1'b1)
                 reasons = {reasons, $sformatf(", round %b at done", final_round)};
-            if (^{final_code, final_round} === 1'bx) begin
-                reasons = {reasons, ", residual unknown"};
-            end else if (input_current <= 63.0 * UNIT_CURRENT && input_current >= -63.0 * UNIT_CURRENT
-                         && (vout > bound || vout < -bound)) begin
-                reasons = {reasons, $sformatf(", residual %.2f mV beyond %.2f mV", vout * 1e3, bound * 1e3)};
-            end
+            if (final_guard !== 1'b1)
+                reasons = {reasons, $sformatf(", guard %b at done", final_guard)};
         end
+    endtask
+
+    // Residual of the given trim, held to half a step and the comparator offset
+    task automatic judge_residual(input logic [5:0] trim, input logic rounded);
+        real input_current;
+        real bound;
+
+        input_current = offset_current + ambient_current;
+        bound         = TRANSIMPEDANCE * UNIT_CURRENT + (COMP_OFFSET < 0.0 ? -COMP_OFFSET : COMP_OFFSET);
+        if (^{trim, rounded} === 1'bx) begin
+            reasons = {reasons, ", residual unknown"};
+        end else if (input_current <= 63.0 * UNIT_CURRENT && input_current >= -63.0 * UNIT_CURRENT
+                     && (vout > bound || vout < -bound)) begin
+            reasons = {reasons, $sformatf(", residual %.2f mV beyond %.2f mV", vout * 1e3, bound * 1e3)};
+        end
+    endtask
+
+    task automatic judge_samples();
         if (not_reset > 0)
             reasons = {reasons, $sformatf(", %0d samples off reset values with rst_n low", not_reset)};
         if (early > 0)
-            reasons = {reasons, $sformatf(", %0d samples with round or overrange before done", early)};
+            reasons = {reasons, $sformatf(", %0d samples with round, guard or overrange before done", early)};
         if (unknown_after > 0)
             reasons = {reasons, $sformatf(", %0d samples with unknown outputs after done", unknown_after)};
-        if (changed_after > 0)
-            reasons = {reasons, $sformatf(", %0d samples with outputs changed after done", changed_after)};
+        if (sequence_off > 0)
+            reasons = {reasons, $sformatf(", %0d samples off the re-trim sequence%s", sequence_off, first_off)};
+    endtask
 
+    task automatic report(input string label, input int index);
+        real input_current;
+
+        input_current = offset_current + ambient_current;
         cases++;
         if (reasons != "") begin
             failures++;
@@ -204,17 +393,85 @@ module lunet_cal_lane #(
         end
     endtask
 
+    // A case with track low throughout, whose outputs must hold after done
+    task automatic end_case(input string label, input int index, input int end_code);
+        reasons = "";
+        known   = "";
+        judge_search(reference_code());
+        if (done_time >= 0.0 && final_seen) begin
+            if (end_code >= 0 && final_code !== end_code[5:0])
+                reasons = {reasons, $sformatf(", code %0d against end of range %0d", final_code, end_code)};
+            if (end_code >= 0 && final_overrange !== 1'b1)
+                reasons = {reasons, $sformatf(", overrange %b at the end of the range", final_overrange)};
+            judge_residual(final_code, final_round);
+        end
+        judge_samples();
+        if (changed_after > 0)
+            reasons = {reasons, $sformatf(", %0d samples with outputs changed after done", changed_after)};
+        report(label, index);
+    endtask
+
+    // A case with re-trims. The search is held to the reference of its own input, and the code
+    // at the end, with track low, to the reference of the final input. A negative count is not
+    // checked. With twin set, the search must match that of the case before.
+    task automatic end_retrim_case(input string label, input int index, input int expected_retrims,
+                                   input int expected_cuts, input int expected_window, input bit twin);
+        real cycles;
+        int  expected;
+
+        reasons  = "";
+        known    = "";
+        expected = reference_code();
+        cycles   = (done_time - first_edge) / PERIOD;
+        judge_search(search_reference);
+        judge_samples();
+
+        if (expected_retrims >= 0 && retrims != expected_retrims)
+            reasons = {reasons, $sformatf(", %0d re-trims completed against %0d", retrims, expected_retrims)};
+        if (expected_cuts >= 0 && cuts != expected_cuts)
+            reasons = {reasons, $sformatf(", %0d re-trims cut against %0d", cuts, expected_cuts)};
+        if (skipped > 0)
+            reasons = {reasons, $sformatf(", %0d re-trims moved more than one step", skipped)};
+        if (reversed > 0)
+            reasons = {reasons, $sformatf(", %0d re-trims moved against the ramp", reversed)};
+        if (stalled > 0)
+            reasons = {reasons, $sformatf(", %0d re-trims did not step toward a reference two or more codes away", stalled)};
+        if (window_retrims != expected_window)
+            reasons = {reasons, $sformatf(", %0d re-trims during the ramp against %0d", window_retrims, expected_window)};
+        if (window_missed > 0)
+            reasons = {reasons, $sformatf(", %0d re-trims during the ramp did not take exactly one step", window_missed)};
+        if (twin && (final_code !== twin_code || cycles != twin_cycles))
+            reasons = {reasons, $sformatf(", search ended on code %0d after %.1f cycles against %0d after %.1f with track low",
+                                          final_code, cycles, twin_code, twin_cycles)};
+
+        if (code !== expected[5:0] && CODE_MISS_KNOWN)
+            known = {known, $sformatf(", code %0d at the end against reference %0d", code, expected)};
+        else if (code !== expected[5:0])
+            reasons = {reasons, $sformatf(", code %0d at the end against reference %0d", code, expected)};
+        judge_residual(code, round);
+        reasons = {reasons, notes};
+
+        report(label, index);
+        twin_code   = final_code;
+        twin_cycles = cycles;
+    endtask
+
 endmodule
 
 
 module lunet_cal_tb;
 
-    localparam real UNIT   = 90e-9;   // A, nominal unit current
-    localparam int  RANDOM = 256;
-    localparam int  RESETS = 16;
+    localparam real UNIT       = 90e-9;   // A, nominal unit current
+    localparam int  RANDOM     = 256;
+    localparam int  RESETS     = 16;
+    localparam int  TWINS      = 8;
+    localparam int  SLOW_RAMPS = 8;
+    localparam int  FAST_RAMPS = 4;
 
     logic clk;
     logic rst_n;
+    logic track;
+    logic window;
     real  offset_current;
     real  ambient_current;
     int   seed;
@@ -224,27 +481,34 @@ module lunet_cal_tb;
     // offset and threshold step, and two whose comparator output comes one clock edge late.
     // At 20 MHz a decision 50 ns after the code change is still 0.4 mV short of the settled
     // output, so the slow late lane can end one code off the reference. Those cases are listed
-    // as misses, and their residual is still held to its bound.
+    // as misses, and their residual is still held to its bound. In a re-trim the late lanes
+    // decide each test 50 ns after its code change, where a step of at most 6.8 mV has settled
+    // to within 13 uV.
     lunet_cal_lane #(.NAME("typical"), .UNIT_CURRENT(90e-9), .TRANSIMPEDANCE(38e3),
                      .BANDWIDTH(30e6), .COMP_OFFSET(0.0), .THRESHOLD_STEP(15e-3))
-        typical (.clk(clk), .rst_n(rst_n), .offset_current(offset_current), .ambient_current(ambient_current));
+        typical (.clk(clk), .rst_n(rst_n), .track(track), .window(window),
+                 .offset_current(offset_current), .ambient_current(ambient_current));
 
     lunet_cal_lane #(.NAME("low_gain"), .UNIT_CURRENT(82.4e-9), .TRANSIMPEDANCE(31.6e3),
                      .BANDWIDTH(45e6), .COMP_OFFSET(4e-3), .THRESHOLD_STEP(20e-3))
-        low_gain (.clk(clk), .rst_n(rst_n), .offset_current(offset_current), .ambient_current(ambient_current));
+        low_gain (.clk(clk), .rst_n(rst_n), .track(track), .window(window),
+                  .offset_current(offset_current), .ambient_current(ambient_current));
 
     lunet_cal_lane #(.NAME("high_gain"), .UNIT_CURRENT(90e-9), .TRANSIMPEDANCE(39.8e3),
                      .BANDWIDTH(20e6), .COMP_OFFSET(-4e-3), .THRESHOLD_STEP(10e-3))
-        high_gain (.clk(clk), .rst_n(rst_n), .offset_current(offset_current), .ambient_current(ambient_current));
+        high_gain (.clk(clk), .rst_n(rst_n), .track(track), .window(window),
+                   .offset_current(offset_current), .ambient_current(ambient_current));
 
     lunet_cal_lane #(.NAME("late"), .UNIT_CURRENT(90e-9), .TRANSIMPEDANCE(38e3),
                      .BANDWIDTH(45e6), .COMP_OFFSET(2e-3), .THRESHOLD_STEP(15e-3), .EXTRA_EDGES(1))
-        late (.clk(clk), .rst_n(rst_n), .offset_current(offset_current), .ambient_current(ambient_current));
+        late (.clk(clk), .rst_n(rst_n), .track(track), .window(window),
+              .offset_current(offset_current), .ambient_current(ambient_current));
 
     lunet_cal_lane #(.NAME("late_slow"), .UNIT_CURRENT(90e-9), .TRANSIMPEDANCE(38e3),
                      .BANDWIDTH(20e6), .COMP_OFFSET(2e-3), .THRESHOLD_STEP(15e-3), .EXTRA_EDGES(1),
                      .CODE_MISS_KNOWN(1'b1))
-        late_slow (.clk(clk), .rst_n(rst_n), .offset_current(offset_current), .ambient_current(ambient_current));
+        late_slow (.clk(clk), .rst_n(rst_n), .track(track), .window(window),
+                   .offset_current(offset_current), .ambient_current(ambient_current));
 
     // CLOCK
     // Rising edges at 50 ns + k x 100 ns.
@@ -255,6 +519,11 @@ module lunet_cal_tb;
 
     function automatic real uniform(input real low, input real high);
         return low + (high - low) * ($unsigned($random(seed)) / 4294967296.0);
+    endfunction
+
+    // Release at a seeded 2 to 92 ns after a falling edge, never on a clock edge.
+    function automatic int release_phase();
+        return 10 * ($unsigned($random(seed)) % 10) + 2;
     endfunction
 
     task automatic begin_case();
@@ -273,6 +542,55 @@ module lunet_cal_tb;
         late_slow.end_case(label, index, end_code);
     endtask
 
+    task automatic end_retrim_case(input string label, input int index, input int expected_retrims,
+                                   input int expected_cuts, input int expected_window, input bit twin);
+        typical.end_retrim_case(label, index, expected_retrims, expected_cuts, expected_window, twin);
+        low_gain.end_retrim_case(label, index, expected_retrims, expected_cuts, expected_window, twin);
+        high_gain.end_retrim_case(label, index, expected_retrims, expected_cuts, expected_window, twin);
+        late.end_retrim_case(label, index, expected_retrims, expected_cuts, expected_window, twin);
+        late_slow.end_retrim_case(label, index, expected_retrims, expected_cuts, expected_window, twin);
+    endtask
+
+    task automatic follow(input int ramp_direction);
+        typical.follow(ramp_direction);
+        low_gain.follow(ramp_direction);
+        high_gain.follow(ramp_direction);
+        late.follow(ramp_direction);
+        late_slow.follow(ramp_direction);
+    endtask
+
+    task automatic hold_state();
+        typical.hold_state();
+        low_gain.hold_state();
+        high_gain.hold_state();
+        late.hold_state();
+        late_slow.hold_state();
+    endtask
+
+    task automatic expect_held(input string when);
+        typical.expect_held(when);
+        low_gain.expect_held(when);
+        high_gain.expect_held(when);
+        late.expect_held(when);
+        late_slow.expect_held(when);
+    endtask
+
+    task automatic expect_state(input string when, input int want_code, input logic want_overrange);
+        typical.expect_state(when, want_code, want_overrange);
+        low_gain.expect_state(when, want_code, want_overrange);
+        high_gain.expect_state(when, want_code, want_overrange);
+        late.expect_state(when, want_code, want_overrange);
+        late_slow.expect_state(when, want_code, want_overrange);
+    endtask
+
+    task automatic expect_bottom(input string when);
+        typical.expect_bottom(when);
+        low_gain.expect_bottom(when);
+        high_gain.expect_bottom(when);
+        late.expect_bottom(when);
+        late_slow.expect_bottom(when);
+    endtask
+
     // One case: reset held for two cycles, released at a seeded phase, and optionally
     // asserted again after reset_edges rising edges and held for reset_hold ns while the
     // input changes to its second value.
@@ -280,17 +598,13 @@ module lunet_cal_tb;
                             input real first_offset, input real first_ambient,
                             input int reset_edges, input real reset_hold,
                             input real second_offset, input real second_ambient);
-        int phase;
-
         @(negedge clk) #2 rst_n = 1'b0;
         begin_case();
         offset_current  = first_offset;
         ambient_current = first_ambient;
         repeat (2) @(negedge clk);
 
-        // Release at a seeded 2 to 92 ns after a falling edge, never on a clock edge.
-        phase = 10 * ($unsigned($random(seed)) % 10) + 2;
-        #(phase) rst_n = 1'b1;
+        #(release_phase()) rst_n = 1'b1;
 
         if (reset_edges > 0) begin
             repeat (reset_edges) @(posedge clk);
@@ -305,9 +619,54 @@ module lunet_cal_tb;
         end_case(label, index, end_code);
     endtask
 
+    // HOST
+    // Reset, release at the given phase with track at the given level, and return on the
+    // rising edge of done.
+    task automatic calibrate(input real offset, input real ambient, input int phase, input logic track_level);
+        @(negedge clk) #2 rst_n = 1'b0;
+        begin_case();
+        offset_current  = offset;
+        ambient_current = ambient;
+        track           = track_level;
+        repeat (2) @(negedge clk);
+        #(phase) rst_n = 1'b1;
+        repeat (16) @(posedge clk);
+    endtask
+
+    // Track rises 2 ns after the next rising edge and is sampled high on high_edges rising
+    // edges, then low on low_edges. The last of these is the first edge of the next pulse.
+    task automatic pulse(input int high_edges, input int low_edges);
+        @(posedge clk) #2 track = (high_edges > 0);
+        repeat (high_edges) @(posedge clk);
+        #2 track = 1'b0;
+        repeat (low_edges - 1) @(posedge clk);
+    endtask
+
+    // One 1 us period of the host
+    task automatic gap(input int high_edges);
+        pulse(high_edges, 10 - high_edges);
+    endtask
+
+    // Ambient staircase of 10 ns steps on 7 ns past the decade, from a rising edge
+    task automatic ramp(input real change, input real duration);
+        real start;
+        int  steps;
+
+        start = ambient_current;
+        steps = $rtoi(duration / 10.0);
+        #7;
+        for (int count = 1; count <= steps; count++) begin
+            ambient_current = start + change * count / steps;
+            #10;
+        end
+    endtask
+
     // CASES
     int  total_cases;
     int  total_failures;
+    int  total_misses;
+    int  phase;
+    int  direction;
     real ambient;
     real offset;
     real boundary;
@@ -317,6 +676,8 @@ module lunet_cal_tb;
         offset_current  = 0.0;
         ambient_current = 0.0;
         rst_n           = 1'b0;
+        track           = 1'b0;
+        window          = 1'b0;
 
         // Seeded offsets and ambient over the whole range
         for (int index = 0; index < RANDOM; index++) begin
@@ -351,12 +712,148 @@ module lunet_cal_tb;
                      index / 2 + 1, (index % 2) ? 230.0 : 10.0, offset, ambient);
         end
 
+        // Track high from before release to after done, against the same search with track low.
+        // The re-trim after done starts on the first edge, because none has run since reset.
+        for (int index = 0; index < 2 * TWINS; index += 2) begin
+            ambient = uniform(0.0, 4e-6);
+            offset  = uniform(-63.0 * UNIT - ambient, 63.0 * UNIT - ambient);
+            phase   = release_phase();
+
+            calibrate(offset, ambient, phase, 1'b0);
+            repeat (12) @(posedge clk);
+            #5 end_retrim_case("track_search", index, 0, 0, 0, 1'b0);
+
+            calibrate(offset, ambient, phase, 1'b1);
+            repeat (8) @(posedge clk);
+            #2 track = 1'b0;
+            repeat (4) @(posedge clk);
+            #5 end_retrim_case("track_search", index + 1, 1, 0, 0, 1'b1);
+        end
+
+        // Ambient ramps of 0.7 uA over 10 us, up and down, then four gaps at the final input
+        for (int index = 0; index < SLOW_RAMPS; index++) begin
+            direction = (index % 2) ? -1 : 1;
+            ambient   = (direction > 0) ? uniform(0.2e-6, 3.3e-6) : uniform(0.7e-6, 3.8e-6);
+            offset    = uniform(-45.0 * UNIT, 45.0 * UNIT) - ambient;
+            calibrate(offset, ambient, release_phase(), 1'b0);
+            follow(direction);
+            fork
+                ramp(direction * 0.7e-6, 10000.0);
+                repeat (14) gap(6);
+            join
+            #5 end_retrim_case("slow_ramp", index, 14, 0, 0, 1'b0);
+        end
+
+        // Ambient ramps of 2.5 uA over 5 us, near three steps a re-trim. The ramp starts a period
+        // before the first gap, so the code lags by two steps or more at each of the four
+        // re-trims during the ramp, and each must take exactly one step.
+        for (int index = 0; index < FAST_RAMPS; index++) begin
+            direction = (index % 2) ? -1 : 1;
+            ambient   = (direction > 0) ? uniform(0.0, 1.5e-6) : uniform(2.5e-6, 4e-6);
+            offset    = direction * uniform(-40.0, -10.0) * UNIT - ambient;
+            calibrate(offset, ambient, release_phase(), 1'b0);
+            follow(direction);
+            fork
+                ramp(direction * 2.5e-6, 5000.0);
+                begin
+                    gap(0);
+                    repeat (18) gap(6);
+                end
+                begin
+                    #1000 window = 1'b1;
+                    #4000 window = 1'b0;
+                end
+            join
+            #5 end_retrim_case("fast_ramp", index, 18, 0, 4, 1'b0);
+        end
+
+        // Track sampled low on R1, R2, R3 and R4 of a re-trim in turn, after an input change of
+        // 1.5 steps up or down, then four full gaps
+        for (int index = 0; index < 8; index++) begin
+            ambient = uniform(0.0, 4e-6);
+            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            calibrate(offset, ambient, release_phase(), 1'b0);
+            #7 offset_current = offset + ((index % 2) ? -3.0 : 3.0) * UNIT;
+            #5 hold_state();
+            gap(index / 2 + 1);
+            #5 expect_held($sformatf("after a re-trim cut on R%0d", index / 2 + 1));
+            repeat (4) gap(6);
+            #5 end_retrim_case("retrim_cut", index, 4, 1, 0, 1'b0);
+        end
+
+        // Track low for one edge only: on R1, R2, R3 and R4 in turn, which cuts the re-trim, and
+        // after the re-trim that follows. Each low edge arms the next re-trim.
+        for (int index = 0; index < 4; index++) begin
+            ambient = uniform(0.0, 4e-6);
+            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            calibrate(offset, ambient, release_phase(), 1'b0);
+            #7 offset_current = offset + ((index % 2) ? -5.0 : 5.0) * UNIT;
+            pulse(index + 1, 1);
+            pulse(6, 1);
+            pulse(6, 4);
+            repeat (3) gap(6);
+            #5 end_retrim_case("retrim_rearm", index, 5, 1, 0, 1'b0);
+        end
+
+        // Both ends of the range: out beyond the end for three gaps, back inside for one, then
+        // five more gaps
+        calibrate(61.6 * UNIT, 0.0, release_phase(), 1'b0);
+        #7 offset_current = 66.0 * UNIT;
+        repeat (3) gap(6);
+        #5 expect_state("above the range", 63, 1'b1);
+        #2 offset_current = 55.0 * UNIT;
+        gap(6);
+        #5 expect_state("back inside", 62, 1'b0);
+        repeat (5) gap(6);
+        #5 end_retrim_case("range_end", 0, 9, 0, 0, 1'b0);
+
+        calibrate(-60.0 * UNIT, 0.0, release_phase(), 1'b0);
+        #7 offset_current = -66.0 * UNIT;
+        repeat (3) gap(6);
+        #5 expect_state("below the range", 0, 1'b1);
+        #2 offset_current = -55.0 * UNIT;
+        gap(6);
+        #5 expect_state("back inside", 1, 1'b0);
+        repeat (5) gap(6);
+        #5 end_retrim_case("range_end", 1, 9, 0, 0, 1'b0);
+
+        // Search ended at code 0, then re-trims with the input just inside the range in some
+        // lanes, where the code stays at 0 and overrange clears, and just below it in others
+        calibrate(-62.5 * UNIT, 0.0, release_phase(), 1'b0);
+        gap(6);
+        #5 expect_bottom("after a re-trim at code 0");
+        repeat (2) gap(6);
+        #5 end_retrim_case("range_end", 2, 3, 0, 0, 1'b0);
+
+        // Reset in each of the four cycles of a re-trim, held for a short and a long time while
+        // the input changes, with the host carrying on
+        for (int index = 0; index < 8; index++) begin
+            ambient = uniform(0.0, 4e-6);
+            offset  = uniform(-63.0 * UNIT - ambient, 63.0 * UNIT - ambient);
+            calibrate(offset, ambient, release_phase(), 1'b0);
+            ambient = uniform(0.0, 4e-6);
+            offset  = uniform(-63.0 * UNIT - ambient, 63.0 * UNIT - ambient);
+            fork
+                repeat (5) gap(6);
+                begin
+                    @(posedge track);
+                    repeat (index / 2 + 1) @(posedge clk);
+                    #22 rst_n = 1'b0;
+                    offset_current  = offset;
+                    ambient_current = ambient;
+                    #((index % 2) ? 230.0 : 10.0) rst_n = 1'b1;
+                end
+            join
+            #5 end_retrim_case("retrim_reset", index, -1, -1, 0, 1'b0);
+        end
+
         total_cases    = typical.cases + low_gain.cases + high_gain.cases + late.cases + late_slow.cases;
         total_failures = typical.failures + low_gain.failures + high_gain.failures + late.failures
                        + late_slow.failures;
+        total_misses   = typical.misses + low_gain.misses + high_gain.misses + late.misses + late_slow.misses;
         $display("cases = %0d", total_cases);
         $display("failures = %0d", total_failures);
-        $display("listed_misses = %0d", late_slow.misses);
+        $display("listed_misses = %0d", total_misses);
         $finish;
     end
 

@@ -5,16 +5,16 @@ module lunet_channel_beh #(
     parameter real    TRANSIMPEDANCE = 38e3,    // Ohm
     parameter real    BANDWIDTH      = 30e6,    // Hz, first order
     parameter real    COMP_OFFSET    = 0.0,     // V, added to the output at the comparator
-    parameter real    THRESHOLD_STEP = 15e-3,   // V, while done
+    parameter real    THRESHOLD_STEP = 15e-3,   // V, while guard is high
     parameter integer EXTRA_EDGES    = 0,       // clock edges of added comparator delay
     parameter real    COMP_DELAY     = 1.0      // ns, latch output after its edge
 ) (
     input  logic       clk,
     input  real        offset_current,    // A, net light current into the signal input
-    input  real        ambient_current,   // A
+    input  real        ambient_current,   // A, may change at any time
     input  logic [5:0] code,
     input  logic       round,
-    input  logic       done,
+    input  logic       guard,
     output logic       comp,
     output real        vout                // V, output at the last clock edge
 );
@@ -24,8 +24,9 @@ module lunet_channel_beh #(
 
     // SETTLING
     // Every change of code, round or input starts a new exponential from the output
-    // reached at that instant. Unknown bits are found by reduction xor, because
-    // $isunknown of a concatenation returns 1 in Icarus 12 and 13 even when every bit is known.
+    // reached at that instant, so an ambient ramp is given as a staircase of small steps.
+    // Unknown bits are found by reduction xor, because $isunknown of a concatenation returns 1
+    // in Icarus 12 and 13 even when every bit is known.
     real     target;
     real     start_voltage;
     realtime start_time;
@@ -65,8 +66,8 @@ module lunet_channel_beh #(
 
         vout = unknown ? 0.0 : output_at($realtime);
         if (clk === 1'b0) begin
-            threshold = done ? THRESHOLD_STEP : 0.0;
-            if (unknown || done === 1'bx || done === 1'bz)
+            threshold = guard ? THRESHOLD_STEP : 0.0;
+            if (unknown || guard === 1'bx || guard === 1'bz)
                 history[0] = 1'bx;
             else
                 history[0] = (vout + COMP_OFFSET > threshold);

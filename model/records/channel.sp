@@ -18,19 +18,24 @@ ilight 0 light_in pwl(${light})
 vlight light_in pd 0
 ioffset 0 pd ${offset_current}
 
+* TRACK
+vtrack track_source 0 pwl(${track})
+rtrack track_source track 1k
+
 * CALIBRATION LOGIC
 * Every bridge has one threshold, because Icarus takes 0 to X and X to 1 as two rising edges.
-ainputs [clk rst_n comp] [clk_d rst_d comp_d] to_logic
+ainputs [clk rst_n comp track] [clk_d rst_d comp_d track_d] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
-acal [clk_d rst_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d round_d done_d over_d] calibration
+acal [clk_d rst_d comp_d track_d]
++ [code5_d code4_d code3_d code2_d code1_d code0_d round_d done_d guard_d over_d] calibration
 .model calibration d_cosim(simulation="ivlng" sim_args=["${vvp}"])
-aoutputs [code5_d code4_d code3_d code2_d code1_d code0_d round_d done_d over_d]
-+ [code5 code4 code3 code2 code1 code0 round done overrange] to_analog
+aoutputs [code5_d code4_d code3_d code2_d code1_d code0_d round_d done_d guard_d over_d]
++ [code5 code4 code3 code2 code1 code0 round done guard overrange] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
 * BEHAVIOURAL COMPARATOR
-* Light reads 1. The threshold is 0 before done and the corner's step after it.
-boverdrive overdrive 0 v=v(outp, outn) + ${comparator_offset} - ${step} * u(v(done) - {vdd/2})
+* Light reads 1. The threshold is the corner's step while guard is high and 0 otherwise.
+boverdrive overdrive 0 v=v(outp, outn) + ${comparator_offset} - ${step} * u(v(guard) - {vdd/2})
 asign [overdrive] [light_d] sign
 .model sign adc_bridge(in_low=0 in_high=0 rise_delay=100p fall_delay=100p)
 aclock [clk] [clk_c] clock_level
@@ -49,11 +54,13 @@ set num_threads=1
 pre_osdi ${osdi}
 set wr_singlescale
 set wr_vecnames
-save clk rst_n comp done outp outn code5 code4 code3 code2 code1 code0 round overrange i(vambient) i(vlight)
+save clk rst_n comp track done guard outp outn code5 code4 code3 code2 code1 code0 round overrange
++ i(vambient) i(vlight)
 tran 0.5n ${stop} 0 20n
 let difference = v(outp) - v(outn)
 let ambient = i(vambient)
 let light = i(vlight)
-wrdata ${data} clk rst_n comp done ambient light difference code5 code4 code3 code2 code1 code0 round overrange
+wrdata ${data} clk rst_n comp track done guard ambient light difference code5 code4 code3 code2 code1 code0
++ round overrange
 .endc
 .end

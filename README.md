@@ -6,8 +6,10 @@ shunt-feedback transimpedance stage, a resistively loaded post-amplifier and a s
 buffer, and leaves as a differential voltage of about 48 kOhm (93.7 dBOhm) over 44 MHz at typical.
 After reset the channel nulls its own offset and the ambient light with a 6-bit current-steering
 DAC, set by a successive-approximation search in SystemVerilog that reads a clocked comparator on
-the buffer output. It runs from 1.71 to 1.89 V over -40 to 125 C, with a 10 uA bias current and a
-10 MHz clock from outside.
+the buffer output. While the host's light source is off it raises `track`, and the same logic
+re-trims the code by at most one step in each idle gap, so the channel follows ambient drift. It
+runs from 1.71 to 1.89 V over -40 to 125 C, with a 10 uA bias current and a 10 MHz clock from
+outside.
 
 ```
             ibias                                             clk      rst_n
@@ -18,9 +20,11 @@ the buffer output. It runs from 1.71 to 1.89 V over -40 to 125 C, with a 10 uA b
          |                                 +--[ lunet_postamp ]--[ lunet_buffer ]--+-- outp, outn
   dummy -+--[ lunet_tia: op-amp, Rf, Cf ]--+                                       |
   1 pF MIM                                                     [ lunet_comparator ]--- comp
-         |                                                        threshold +15 mV at done
-         +--[ lunet_dac: 63 Iu + Iu/2, signal or dummy side ]<-- code, round --[ lunet_cal ]-- done,
-                                                                                           overrange
+         |                                                threshold step +15 mV  ^
+         |                                                                guard  |
+         +--[ lunet_dac: 63 Iu + Iu/2, signal or dummy side ]<-- code, round --[ lunet_cal ]-- done, overrange
+                                                                                 ^
+                                                                               track
 ```
 
 ## Results
@@ -133,7 +137,7 @@ pending list, `signoff/pending`, which also names every part of the specificatio
 | `make yield` | cal at ss_hot and ff_hot, 0 and 4 uA, over 40 seeds apart from CI's ten |
 | `make pdcap` | the tia bench at five corners over 0 to 10 pF of photodiode |
 | `make model` | compiles the Verilog-A model into build/lunet_channel.osdi |
-| `make records` | the model's records: pulse trains, ambient steps and 200 calibrations a corner |
+| `make records` | the model's records: pulse trains, ambient steps, 200 calibrations a corner, and ambient drift and lamp flicker with re-trim |
 | `make plots` | the datasheet plots, including the layout of the core |
 
 ## Layout of the repository
