@@ -84,7 +84,7 @@ def track():
     lower.plot(microseconds, [value / max(track) + 1.5 for value in track], label="track")
     lower.plot(microseconds, [value / max(comp) + 3 for value in comp], label="comp")
     lower.set_xlabel("Time (us)")
-    lower.set_xlim(1.5, 9.5)
+    lower.set_xlim(1.5, 8.35)
     lower.set_ylim(-0.3, 5.6)
     lower.set_yticks([])
     lower.legend(loc="upper left", fontsize=7, ncol=3)

@@ -64,7 +64,7 @@ RESIDUAL_LIMIT = 15e-3
 # Host schedule of benches/track.sp. Every period from HOST_START a light slot starts 2 ns after
 # a rising clock edge, the beam is blocked in the odd slots, and track is high from the end of
 # each slot to the start of the next.
-HOST_START = 2.052e-6
+HOST_START = 1.952e-6
 HOST_PERIOD = 1e-6
 HOST_SLOT = 400e-9
 HOST_LIGHT = 1e-6

@@ -10,7 +10,7 @@ module lunet_cal (
     output logic       round,
     output logic       done,
     output logic       guard,      // comparator threshold step
-    output logic       overrange   // the search ended at 0 or 63, or the last re-trim asked for a code beyond them
+    output logic       overrange   // with done: the code stands at 0 or 63 and the residual may lie outside the range
 );
 
     // RESET SYNCHRONISER
@@ -91,16 +91,17 @@ module lunet_cal (
                     round   <= 1'b1;
                     guard   <= 1'b1;
                     testing <= 1'b0;
-                    // Both tests must agree before the code moves.
+                    // Both tests must agree before the code moves. A code left at either end
+                    // is flagged, as at the end of the search.
                     if (!light_a && !comp) begin
                         code      <= (kept == 6'd0) ? 6'd0 : kept - 6'd1;
-                        overrange <= (kept == 6'd0);
+                        overrange <= (kept <= 6'd1);
                     end else if (light_a && comp) begin
                         code      <= (kept == 6'd63) ? 6'd63 : kept + 6'd1;
-                        overrange <= (kept == 6'd63);
+                        overrange <= (kept >= 6'd62);
                     end else begin
                         code      <= kept;
-                        overrange <= 1'b0;
+                        overrange <= (kept == 6'd0) || (kept == 6'd63);
                     end
                 end
             end

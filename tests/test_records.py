@@ -51,8 +51,8 @@ class DriftResult(unittest.TestCase):
 
     def test_reads_codes_and_residual(self):
         found = records.drift_result(host_wave(self.folder.name), 2)
-        self.assertEqual(found["samples"], 8)
-        self.assertEqual(found["dark_samples"], 5)
+        self.assertEqual(found["samples"], 7)
+        self.assertEqual(found["dark_samples"], 4)
         self.assertEqual(found["errors"], 0)
         self.assertIsNone(found["first_wrong_us"])
         self.assertEqual((found["start_code"], found["end_code"], found["code_min"], found["code_max"]),
@@ -117,9 +117,9 @@ class CardValue(unittest.TestCase):
 
 class Schedule(unittest.TestCase):
     def test_every_run_ends_on_a_dark_slot(self):
-        for moment in (3.052e-6, 3.1e-6, 27.052e-6):
-            self.assertEqual(records.slots_after(moment, records.SETTLE_PERIODS) % 2, 0)
-        self.assertEqual(records.slots_after(27.052e-6, 6), 32)
+        for delay in (1e-6, 1.048e-6, 25e-6):
+            self.assertEqual(records.slots_after(records.HOST_START + delay, records.SETTLE_PERIODS) % 2, 0)
+        self.assertEqual(records.slots_after(records.HOST_START + 25e-6, 6), 32)
 
     def test_flicker_starts_at_the_calibration_ambient(self):
         self.assertAlmostEqual(records.flicker_level(records.HOST_START) / records.DRIFT_AMBIENT, 1, places=12)

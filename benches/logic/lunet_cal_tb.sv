@@ -226,13 +226,13 @@ module lunet_cal_lane #(
                     model_edge = -1;
                     completed  = 1'b1;
                     if (model_light_a === 1'b0 && sampled_comp === 1'b0) begin
-                        model_overrange = (model_kept == 6'd0);
-                        model_code      = model_overrange ? model_kept : model_kept - 6'd1;
+                        model_overrange = (model_kept <= 6'd1);
+                        model_code      = (model_kept == 6'd0) ? model_kept : model_kept - 6'd1;
                     end else if (model_light_a === 1'b1 && sampled_comp === 1'b1) begin
-                        model_overrange = (model_kept == 6'd63);
-                        model_code      = model_overrange ? model_kept : model_kept + 6'd1;
+                        model_overrange = (model_kept >= 6'd62);
+                        model_code      = (model_kept == 6'd63) ? model_kept : model_kept + 6'd1;
                     end else begin
-                        model_overrange = 1'b0;
+                        model_overrange = (model_kept == 6'd0) || (model_kept == 6'd63);
                         model_code      = model_kept;
                     end
                 end
@@ -321,10 +321,10 @@ module lunet_cal_lane #(
                                       code, overrange, when, want_code, want_overrange)};
     endtask
 
-    // At code 0, overrange must follow test A alone, light at code 0 with the rounding cell on
-    // the dummy side.
+    // Test B at code 1 reads dark, so the code stays at 0 with overrange asserted, whether
+    // test A at code 0 reads light or dark.
     task automatic expect_bottom(input string when);
-        expect_state(when, 0, !light_at(0));
+        expect_state(when, 0, 1'b1);
     endtask
 
     // CASE VERDICT
@@ -818,7 +818,7 @@ module lunet_cal_tb;
         #5 end_retrim_case("range_end", 1, 9, 0, 0, 1'b0);
 
         // Search ended at code 0, then re-trims with the input just inside the range in some
-        // lanes, where the code stays at 0 and overrange clears, and just below it in others
+        // lanes and just below it in others
         calibrate(-62.5 * UNIT, 0.0, release_phase(), 1'b0);
         gap(6);
         #5 expect_bottom("after a re-trim at code 0");

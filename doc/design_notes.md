@@ -180,3 +180,25 @@ of the whole command.
   Rf, and the model with the fitted gain agrees with the transistors within 2.5%. The summing node
   holds about 1.43 pF at 100 MHz (tt), so the op-amp input is near 0.4 pF, not the 60 fF of the
   plan.
+
+## Background re-trim
+
+- **Search fault out of context.** The re-trim's registers went into the reset branch of the
+  search, so the planted search fault's patch no longer applied (`git apply --check`: patch does
+  not apply at rtl/lunet_cal.sv:43). The patch was made again against the new file, with the
+  same one-line change.
+- **Overrange one re-trim late.** In the first cut a re-trim that stepped onto code 63 (or 0)
+  counted as one that ends inside the range and cleared `overrange`, and only the next re-trim,
+  which asks for 64, set it again. For one gap the channel stood at 63 with the input beyond the
+  range and no flag. A re-trim now asserts `overrange` whenever it leaves the code at 0 or 63, as
+  the search does, and clears it when it leaves the code inside. The logic bench's model of the
+  re-trim follows the same rule, and the first cut fails 12 of its cases (scratch run of the
+  bench against the first cut).
+- **Unknown track after done.** With `track` at x, the simulated RTL reads it as not low in a
+  running re-trim, which then completes, and as not high while idle, so nothing starts. The reset
+  test drives x on `track` in every state and finds no unknown output. A gate netlist may pass the
+  x on, so x on `track` remains a host fault.
+- **Host schedule.** A 600 ns gap of `track` and a 400 ns slot fill the 1 us period, so the light
+  slot starts as `track` falls, not one cycle later as the plan's host rule asks. The host reads
+  from the second rising edge after `track` falls, so the slot's first decision is not read. That
+  decision is the one after the light edge that the channel bench excuses, so nothing is lost.
