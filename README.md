@@ -37,7 +37,7 @@ wire loads stand for the runs between blocks. The Verilog-A model (`model/`) is 
 block benches at each corner, and the calibration logic is checked in Icarus and taken through
 the stock OpenROAD flow (`flow/`).
 
-Every figure below comes from `.ci/run` on a clean clone of commit 8ecb348, on a machine with 8
+Every figure below comes from `.ci/run` on a clean clone of commit 55603d6, on a machine with 8
 cores, where both `signoff run signoff/lunet.toml` and `signoff run signoff/lunet_tia.toml` ended
 in SIGNOFF PASS. The channel benches run with nominal devices, and the cal and comparator rows
 over ten fixed mismatch seeds. The third column says what each figure simulates.
@@ -48,7 +48,7 @@ over ten fixed mismatch seeds. The third column says what each figure simulates.
 | Bandwidth, MHz (ac) | at least 20, stretch 28 | extracted core | 44.4 | 33.0 | 32.1 | 62.3 | 63.3 |
 | Loop phase margin, degrees, lower half (loop) | at least 50 | extracted core | 85.2 | 91.1 | 88.3 | 78.7 | 61.7 |
 | Input noise, pA/rtHz, from .noise (noise) | at most 3, stretch 2.5 | extracted core | 1.88 | 1.55 | 2.02 | 1.81 | 2.36 |
-| Residual offset, mV, 0 and 4 uA, ten seeds (cal) | within 15 | extracted core | -3.88 to 4.25 | -5.16 to 4.98 | -4.70 to 5.74 | -5.16 to 3.78 | -4.55 to 4.61 |
+| Residual offset, mV, 0 and 4 uA, ten seeds (cal) | within 15 | extracted core | -3.88 to 4.25 | -5.16 to 4.98 | -4.70 to 5.74 | -5.16 to 3.78 | -4.55 to 4.10 |
 | Calibration time, us, ten seeds (cal) | at most 2 | extracted core | 1.551 | 1.552 | 1.551 | 1.551 | 1.551 |
 | Wrong comparator samples (channel) | 0 | extracted core | 0 | 0 | 0 | 0 | 0 |
 | Dark margin, mV (channel) | at least 2.7 | extracted core | 18.7 | 15.6 | 22.3 | 16.5 | 12.5 |
@@ -57,15 +57,17 @@ over ten fixed mismatch seeds. The third column says what each figure simulates.
 | Model transimpedance, dBOhm (model) | at least 90 | model | 93.67 | 95.32 | 95.21 | 91.89 | 91.64 |
 | Threshold step, mV (comparator) | 10 to 20 | schematic | 14.7 | 15.8 | 18.1 | 12.2 | 13.6 |
 | DAC full scale, uA (dac) | at least 5.19 | schematic | 5.53 | 5.36 | 5.51 | 5.57 | 5.67 |
+| Wrong samples with 0.5 uA of drift over 6 us, up and down, re-trim on (track) | 0 | extracted core | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Residual after the drift, mV, up and down (track) | within 15 | extracted core | 3.98, -2.28 | 0.04, 0.85 | 5.42, -2.26 | 2.51, -2.38 | 0.33, -3.84 |
 | TIA loop phase margin, degrees (tia, in lunet_tia.toml) | at least 50 | extracted core alone | 86.9 | 94.2 | 91.1 | 80.3 | 63.1 |
 
 | Row (bench) | Limit | View | Figure |
 |---|---|---|---|
-| Failures of the self-checking testbench, 2110 cases (logic) | 0 | RTL in Icarus | 0, and 2 listed misses |
+| Failures of the self-checking testbench, 2365 cases (logic) | 0 | RTL in Icarus | 0, and 2 listed misses |
 | Unknown outputs after reset (reset) | 0 | RTL in Icarus | 0 |
 | Violations after detailed routing (flow) | 0 | routed, sky130hd | 0 |
-| Worst setup slack, slow and fast, 5% derate (flow) | at least 0 | routed, sky130hd | 7.860 ns |
-| Worst hold slack, slow and fast, 5% derate (flow) | at least 0 | routed, sky130hd | 0.163 ns |
+| Worst setup slack, slow and fast, 5% derate (flow) | at least 0 | routed, sky130hd | 7.844 ns |
+| Worst hold slack, slow and fast, 5% derate (flow) | at least 0 | routed, sky130hd | 0.090 ns |
 | Comparator offset at the buffer output, ten seeds at tt (comparator) | within 4 mV | schematic | -0.93 to 1.47 mV |
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and
@@ -74,20 +76,24 @@ two listed misses of the logic bench are cases of a comparator one clock edge la
 channel, which end one code off the settled reference with the residual inside its bound
 (design notes, section Calibration logic).
 
-The same run caught all four planted faults: post-amplifier degeneration doubled (transimpedance
+The same run caught all five planted faults: post-amplifier degeneration doubled (transimpedance
 89.41 dBOhm at ff_cold), post-amplifier loads at a third of their length (model transimpedance
-83.35 dBOhm at ff_hot), a search that ends one step early (2110 failures of the logic bench), and
-an Rf segment wired into the dummy string (LVS of lunet_tia). `make test` took 1177 s on the 8
-cores: 1029 s for `signoff/lunet.toml`, 15 s for `signoff/lunet_tia.toml` and 128 s for the
-CPU-time stage, which runs its benches side by side. One `signoff sim` at tt took 6.4 CPU seconds
-for ac, 7.0 for loop, 7.7 for noise, 12.7 for model, 34.1 for cal, 36.1 for power and 125.8 for
-channel, measured while the others ran.
+83.35 dBOhm at ff_hot), a search that ends one step early (2365 failures of the logic bench), a
+re-trim that sets test B one cycle early (214 failures), and an Rf segment wired into the dummy
+string (LVS of lunet_tia). `make test` took 2018 s on the 8 cores: 1795 s for
+`signoff/lunet.toml`, 20 s for `signoff/lunet_tia.toml` and 188 s for the CPU-time stage, which
+runs its benches side by side. The drift record and two scratch simulations shared the machine
+for the first seven minutes, and the run of commit 8e35da9 before it, alone, took 1651 s. One
+`signoff sim` at tt took 7.3 CPU seconds for ac, 10.9 for loop, 8.5 for noise, 14.7 for model,
+59.8 for cal, 59.1 for power, 172.2 for channel and 181.6 for track, measured while the others
+ran. Every channel bench ran about 15% slower than in the run of 8e35da9, and cal and channel
+1.75 and 1.37 times slower than in the CI run of commit 8ecb348 (34.1 and 125.8 s).
 
 `signoff run signoff/lunet.toml` prints the channel rows as met "on the schematic", because each
 bench still holds schematic blocks. Its note lists the blocks that it simulated from SPICE, and
 `lunet_tia` is not among them. Runs outside CI, with their commands and results, failures too,
-are in the datasheet: the model's records of pulse trains, ambient steps and 200 calibrations a
-corner (`make records`), the twelve crossed corners (`make crossed`), 40 more mismatch seeds at
+are in the datasheet: the model's records of pulse trains, ambient steps, 200 calibrations a
+corner and ambient drift with the re-trim (`make records`), the twelve crossed corners (`make crossed`), 40 more mismatch seeds at
 ss_hot and ff_hot (`make yield`), and the photodiode capacitance over which the loop stays stable
 (`make pdcap`). More figures are in [doc/datasheet.md](doc/datasheet.md).
 
@@ -105,6 +111,18 @@ the design are known and left as they are:
 - The model's outputs have no swing limit, so it cannot show overload recovery, and the
   comparator is behavioural in the model's records.
 - The op-amp is not unity-gain stable. The loop keeps 45 degrees from 0.3 to 5 pF of photodiode.
+- The background re-trim moves the code by one step in each gap, so it follows drift of up to
+  0.169 to 0.179 uA/us for as long as it lasts (model records), twice the rated 0.085 uA/us. An
+  ambient step of more than about 220 nA, or faster drift, reads wrong until the re-trims catch
+  up or a reset runs a new calibration. `track` at x is a fault of the host: the simulated RTL
+  gives no unknown output, but a gate netlist may.
+- CI took 1651 s on 8 cores alone and 2018 s with other runs beside it for seven minutes, against
+  the 30 minutes it aims at. The track and channel benches take 150 to 180 CPU seconds each and a
+  cal run 52 to 60 on this machine, at the plan's caps of 180 and 60 s.
+- The calibration logic fills 79% of its 50 x 50 um core after the re-trim, and routes without
+  violations.
+- Only lunet_tia is drawn. The other analog blocks and the top level are schematics, and the
+  cases of design review T2 to T4, which belong to drawing them, are open.
 
 ## Setting up and testing
 

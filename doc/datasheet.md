@@ -5,7 +5,7 @@ ambient light after reset. The core, lunet_tia, is drawn and every channel figur
 simulated with its extraction (capacitance only). The other blocks are schematics with junction
 areas, and estimated wire loads stand for the runs between blocks. Each figure says what it
 simulates (extracted core, schematic, model, RTL or routed logic) and names the run that made it.
-"CI on 8ecb348" is `.ci/run` on a clean clone of commit 8ecb348 on 8 cores, which ended in
+"CI on 55603d6" is `.ci/run` on a clean clone of commit 55603d6 on 8 cores, which ended in
 SIGNOFF PASS for both configurations. Other runs are `signoff sim signoff/lunet.toml BENCH
 --corner CORNER` on the commit given; "nominal" means `--samples 0`, and "mismatch" means the ten
 fixed seeds that `signoff run` also uses.
@@ -22,8 +22,12 @@ fixed seeds that `signoff run` also uses.
 | outp, outn | output | differential output, rises with light |
 | comp | output | comparator decision, 1 for light |
 | code[5:0], round | output | DAC code and rounding cell, from lunet_cal |
-| done | output | calibration complete, raises the comparator threshold by 15 mV |
-| overrange | output | asserted with done when the search ended at code 0 or 63, so the residual may lie outside the range and the trim may have failed |
+| done | output | calibration complete |
+| overrange | output | asserted with done while the code stands at 0 or 63, after the search or a re-trim, so the residual may lie outside the range |
+| track | input | high while the host's light source is off, so lunet_cal may re-trim the code |
+
+Inside the channel, lunet_cal drives the comparator's threshold step through `guard`, which is
+high after `done` except while a re-trim test runs.
 
 ## Operating conditions
 
@@ -39,30 +43,33 @@ fixed seeds that `signoff run` also uses.
 
 | Parameter | View | Run | tt | Worst corner | Limit |
 |---|---|---|---|---|---|
-| Transimpedance | extracted core | ac, nominal, CI on 8ecb348 | 93.67 dBOhm | 91.64 dBOhm (ff_hot) | at least 90 dBOhm |
-| -3 dB bandwidth | extracted core | ac, nominal, CI on 8ecb348 | 44.4 MHz | 32.1 MHz (ss_hot) | at least 20 MHz, stretch 28 MHz |
-| Loop phase margin | extracted core | loop, nominal, CI on 8ecb348 | 85.2 degrees | 61.7 degrees (ff_hot) | at least 50 degrees |
-| Input noise, 1 kHz to 20 MHz, from .noise | extracted core | noise, nominal, CI on 8ecb348 | 1.88 pA/rtHz | 2.36 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
-| Output noise, rms | extracted core | noise, nominal, CI on 8ecb348 | 0.41 mV | 0.52 mV (ss_hot) | |
+| Transimpedance | extracted core | ac, nominal, CI on 55603d6 | 93.67 dBOhm | 91.64 dBOhm (ff_hot) | at least 90 dBOhm |
+| -3 dB bandwidth | extracted core | ac, nominal, CI on 55603d6 | 44.4 MHz | 32.1 MHz (ss_hot) | at least 20 MHz, stretch 28 MHz |
+| Loop phase margin | extracted core | loop, nominal, CI on 55603d6 | 85.2 degrees | 61.7 degrees (ff_hot) | at least 50 degrees |
+| Input noise, 1 kHz to 20 MHz, from .noise | extracted core | noise, nominal, CI on 55603d6 | 1.88 pA/rtHz | 2.36 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
+| Output noise, rms | extracted core | noise, nominal, CI on 55603d6 | 0.41 mV | 0.52 mV (ss_hot) | |
 | Residual offset, 0 and 4 uA | extracted core | cal, nominal, e56dee5 | 2.06, 1.74 mV | -2.51 to 2.99 mV (all corners) | within 15 mV |
-| Residual offset, 0 and 4 uA | extracted core | cal, mismatch, CI on 8ecb348 | -3.88 to 4.25 mV | -5.16 to 5.74 mV (all corners) | within 15 mV |
+| Residual offset, 0 and 4 uA | extracted core | cal, mismatch, CI on 55603d6 | -3.88 to 4.25 mV | -5.16 to 5.74 mV (all corners) | within 15 mV |
 | Residual offset, 0 and 4 uA, 40 seeds apart from CI's | extracted core | make yield, e56dee5 | | -7.05 to 9.51 mV (ss_hot, ff_hot) | within 15 mV |
 | Residual offset, 200 seeded offsets and ambients | model | make records, b0e6725 | -6.43 to 7.75 mV | -7.37 to 7.55 mV (ss_hot) | within 15 mV |
-| Calibration time from reset release | extracted core | cal, mismatch, CI on 8ecb348 | 1.551 us | 1.552 us (ss_cold) | at most 2 us |
-| Wrong comparator samples, calibration then four 1 uA pulses | extracted core | channel, nominal, CI on 8ecb348 | 0 | 0 (every corner) | 0 |
-| Dark margin | extracted core | channel, nominal, CI on 8ecb348 | 18.7 mV | 12.5 mV (ff_hot) | at least 2.7 mV |
-| DAC full scale, 63 Iu | schematic | dac, nominal, CI on 8ecb348 | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
-| Comparator threshold step at done | schematic | comparator, nominal, CI on 8ecb348 | 14.7 mV | 12.2 to 18.1 mV | 10 to 20 mV |
-| Comparator offset at the buffer output | schematic | comparator, mismatch at tt, CI on 8ecb348 | -0.93 to 1.47 mV | | within 4 mV |
-| Supply power, clock running | extracted core | power, nominal, CI on 8ecb348 | 4.10 mW | | at most 8 mW at tt |
+| Calibration time from reset release | extracted core | cal, mismatch, CI on 55603d6 | 1.551 us | 1.552 us (ss_cold) | at most 2 us |
+| Wrong comparator samples, calibration then four 1 uA pulses | extracted core | channel, nominal, CI on 55603d6 | 0 | 0 (every corner) | 0 |
+| Dark margin | extracted core | channel, nominal, CI on 55603d6 | 18.7 mV | 12.5 mV (ff_hot) | at least 2.7 mV |
+| DAC full scale, 63 Iu | schematic | dac, nominal, CI on 55603d6 | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
+| Comparator threshold step with guard high | schematic | comparator, nominal, CI on 55603d6 | 14.7 mV | 12.2 to 18.1 mV | 10 to 20 mV |
+| Comparator offset at the buffer output | schematic | comparator, mismatch at tt, CI on 55603d6 | -0.93 to 1.47 mV | | within 4 mV |
+| Supply power, clock running | extracted core | power, nominal, CI on 55603d6 | 4.10 mW | | at most 8 mW at tt |
 | Supply power, clock running | extracted core | power, nominal, e56dee5 | | 4.32 mW (ff_hot) | |
-| Model bandwidth against the transistors | model against extracted core | model, nominal, CI on 8ecb348 | 1.80% | 2.47% (ff_hot) | at most 10% |
-| Model transimpedance | model | model, nominal, CI on 8ecb348 | 93.67 dBOhm | 91.64 dBOhm (ff_hot) | at least 90 dBOhm (project row) |
+| Model bandwidth against the transistors | model against extracted core | model, nominal, CI on 55603d6 | 1.80% | 2.47% (ff_hot) | at most 10% |
+| Model transimpedance | model | model, nominal, CI on 55603d6 | 93.67 dBOhm | 91.64 dBOhm (ff_hot) | at least 90 dBOhm (project row) |
 | Ambient rise tolerated after calibration | model | make records, b0e6725 | 260 nA | 220 nA (ss_cold, 0 uA) | |
-| Logic testbench failures, 2110 cases | RTL in Icarus | logic, CI on 8ecb348 | 0, and 2 listed misses | | 0 |
-| Unknown outputs after reset | RTL in Icarus | reset, CI on 8ecb348 | 0 | | 0 |
-| Violations after detailed routing | routed, sky130hd | flow, CI on 8ecb348 | 0 | | 0 |
-| Setup and hold slack, slow and fast, 5% derate | routed, sky130hd | flow, CI on 8ecb348 | | 7.860 ns, 0.163 ns | at least 0 |
+| Wrong comparator samples, 0.5 uA of ambient drift over 6 us up and down, re-trim on | extracted core | track, nominal, CI on 55603d6 | 0 | 0 (every corner) | 0 |
+| Residual offset after the drift | extracted core | track, nominal, CI on 55603d6 | 3.98, -2.28 mV | -3.84 to 5.42 mV (all corners) | within 15 mV |
+| Ambient ramp of 1.2 uA followed with no wrong sample | model | make records, 55603d6 | 0.2 uA/us | 0.2 uA/us (every corner) | rated 0.085 uA/us |
+| Logic testbench failures, 2365 cases | RTL in Icarus | logic, CI on 55603d6 | 0, and 2 listed misses | | 0 |
+| Unknown outputs after reset | RTL in Icarus | reset, CI on 55603d6 | 0 | | 0 |
+| Violations after detailed routing | routed, sky130hd | flow, CI on 55603d6 | 0 | | 0 |
+| Setup and hold slack, slow and fast, 5% derate | routed, sky130hd | flow, CI on 55603d6 | | 7.844 ns, 0.090 ns | at least 0 |
 
 The noise figure is the output noise from .noise, integrated from 1 kHz to 20 MHz, divided by the
 transimpedance at 100 kHz and by the square root of the band. It is an estimate, because ngspice
@@ -106,6 +113,82 @@ mismatch on the schematic of commit 14fb690, before the core was drawn. The step
 output change when the rounding cell moves. At ff_cold with 5.2 uA (4 uA of ambient and 1.2 uA
 more for a 4 sigma offset) the code is 61 and the residual -0.66 mV (`make range`, schematic,
 commit 14fb690).
+
+## Background re-trim
+
+After calibration the channel tolerates about 220 nA of ambient rise before a dark sample reads
+light (model records, ss_cold). The re-trim follows slower drift in the idle gaps between light
+pulses. The host raises `track` while its light source is off, synchronous with `clk`, and
+lunet_cal samples it on the rising edge and ignores it until `done`. At a rising edge with `track`
+high, lunet_cal keeps the code k, puts the rounding cell on the dummy side and drops `guard`, so
+the comparator compares against its own zero. Two tests follow, each timed like one bit of the
+search.
+
+| Test | Code | Output against zero | Registered | Action |
+|---|---|---|---|---|
+| A | k | residual + half a step | 2nd rising edge | |
+| B | k + 1 | residual - half a step | 4th rising edge | k - 1 if A and B read dark, k + 1 if both read light, else k |
+
+At the edge that registers test B the new code is set, the rounding cell returns to the signal
+side and `guard` rises, four cycles after the start. A re-trim thus moves the code by at most one
+step (2 Iu, about 175 nA). The next one starts only after `track` has been low for a rising edge,
+so one gap holds one re-trim. If `track` is low at any edge before test B is registered, lunet_cal
+restores k, the rounding cell and `guard` at that edge and drops the re-trim. At code 63 test B
+repeats test A, because code 64 does not exist. A re-trim that leaves the code at 0 or 63 asserts
+`overrange`, whether it stepped there, stayed or asked for a code beyond, and one that leaves the
+code inside clears it, so after `done` the flag stands exactly while the code is at either end, as
+after the search. Reset runs the full search again.
+
+The host reads `comp` only while `track` is low, from the second rising edge after it falls. We
+rate the drift that the channel follows at half a step a re-trim, 0.085 uA/us with a 1 us period
+and a 600 ns gap, so every second re-trim can recover one that the host cut short. In the `track`
+bench the host keeps `track` high for the whole 600 ns gap and the 400 ns light slot starts as
+`track` falls. The first decision of each slot is not read, and it is the one after the light
+edge that the channel bench excuses as well.
+
+The `track` bench calibrates at 2.5 uA and then runs six periods of 1 us with the beam blocked
+in every second slot, so dark samples are read while the code moves. The ambient ramps by
++0.5 or -0.5 uA over those 6 us, and the third re-trim is cut short after 300 ns of `track`, while
+test B is set. A seventh slot follows in the dark. Errors count the samples that the host reads,
+and the residual is the mean output 150 to 350 ns into the seventh slot.
+
+| Figure (track, nominal, extracted core, CI on 55603d6) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Wrong samples of 24 read, drift +0.5 and -0.5 uA (limit 0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Residual after the drift, mV, +0.5 and -0.5 uA (limit 15) | 3.98, -2.28 | 0.04, 0.85 | 5.42, -2.26 | 2.51, -2.38 | 0.33, -3.84 |
+| Code at `done`, and at the end for +0.5 and -0.5 uA | 46, 48, 43 | 46, 49, 43 | 46, 48, 43 | 46, 48, 43 | 45, 48, 43 |
+| Highest dark output read, mV, +0.5 uA | 10.05 | 6.97 | 5.41 | 7.54 | 5.40 |
+| Threshold step, mV (comparator) | 14.7 | 15.8 | 18.1 | 12.2 | 13.6 |
+
+Every read sample was right at every corner and both drifts, and the dark output stayed 4.6 mV or
+more under the threshold step. At tt, ff_cold and ff_hot the highest dark read comes in the
+blocked slot just after the re-trim that was cut short, as design review case T1 expects, and the
+next complete re-trim moves the code up.
+
+![Ambient drift with re-trim at tt](track.png)
+
+The model's drift record (`make records`, drift, on commit 55603d6, with the co-simulated logic
+and the host of the `track` bench) ramps the ambient by 1.2 uA up and down from 2.5 uA at slopes
+of 0.05 to 0.5 uA/us, and then holds it for six periods or more. No read was wrong at any corner
+up to 0.2 uA/us in either direction. The re-trim moves the code by one step a period, 0.169 to
+0.179 uA/us by corner, so a ramp faster than that falls further behind every period, and 0.2
+uA/us passes only because the 1.2 uA ramp ends before its lag uses up the threshold step. The
+drift that the channel follows for any length is therefore one step a period, twice the rated
+0.085 uA/us, and 0.085 uA/us covers the 220 nA tolerated without re-trim in 2.6 us.
+
+| Corner | Step rate, uA/us | Fastest ramp up, uA/us (first failing) | Fastest ramp down, uA/us (first failing) |
+|---|---|---|---|
+| tt | 0.174 | 0.2 (0.25, 1 wrong of 43) | 0.3 (0.4, 3 of 37) |
+| ss_cold | 0.169 | 0.2 (0.25, 3 of 43) | 0.5 or more |
+| ss_hot | 0.174 | 0.2 (0.25, 1 of 43) | 0.3 (0.4, 3 of 37) |
+| ff_cold | 0.175 | 0.25 (0.3, 3 of 37) | 0.3 (0.4, 3 of 37) |
+| ff_hot | 0.179 | 0.2 (0.25, 3 of 43) | 0.5 or more |
+
+A ramp up fails as dark samples read light, and a ramp down as light samples read dark, which
+are read in every second slot only. Lamp flicker of 2 uA peak to peak (1 to 3 uA) was run with a
+period of 80 us in place of 10 ms, a peak slope of 0.0785 uA/us, 125 times that of 100 Hz
+flicker of the same depth. The code followed it over 37 to 49 with no wrong read of 247 at any
+corner.
 
 ## Mismatch beyond the CI seeds
 
@@ -251,10 +334,15 @@ seconds a corner.
 
 Runs too long for CI use the model with the calibration logic co-simulated from
 `build/lunet_cal.vvp` and a behavioural comparator. The comparator decides on the falling edge
-against 0 before `done` and against the threshold step of the comparator bench at that corner
-after it. `make records` (model/records.py) first runs the model and comparator benches at each
-corner, then the three records below. It ran on commit b0e6725 in 45 s of wall time with the
-benches' results reused (187 s with them), and every run ended without a failure.
+against 0 while `guard` is low and against the threshold step of the comparator bench at that
+corner while it is high. `make records` (model/records.py) first runs the model and comparator
+benches at each corner, then the three records below and the drift record of the background
+re-trim. The three below ran on commit b0e6725 in 45 s of wall time with the benches' results
+reused (187 s with them), and every run ended without a failure. With `track` low the first cut
+of the re-trim logic gave the same pulse record at tt, value for value (`python3
+model/records.py pulses --corner tt`, run on the working tree just before commit 8e35da9). The
+other records were not run again. The drift record took 6.9 minutes of wall time with the
+benches rerun, beside a CI run.
 
 **Pulse trains.** After calibration at 2.5 uA of ambient, four pulses 1 us apart, each light edge
 30 ns before a falling clock edge so that a 150 ns pulse holds a counted sample. No comparator
@@ -287,8 +375,9 @@ stair at which every pulse sample still reads light.
 | ff_hot | 31, 42, 54 | 1.71, 3.01, -2.52 | 300, 260, 420 | 680, 720, 560 |
 
 After calibration the channel tolerates a rise of the ambient light of 220 nA at every corner
-before a dark sample reads light, and a fall of 560 nA before a 1 uA pulse reads dark. A change
-beyond these needs a new calibration (a reset). The rise is the threshold step less the
+before a dark sample reads light, and a fall of 560 nA before a 1 uA pulse reads dark, with
+`track` low. A step beyond these needs a new calibration (a reset), while slower drift is
+followed by the background re-trim. The rise is the threshold step less the
 residual, over the transimpedance, so it follows the residual of each calibration. At 0 uA the
 falling staircase drives the photocurrent below zero, and stands for a drift of the offset.
 
@@ -324,25 +413,46 @@ on the falling edge. Five lanes run side by side, each with its own lunet_cal:
 | late | 90 nA | 38 kOhm | 45 MHz | +2 mV | 15 mV | one clock edge late |
 | late_slow | 90 nA | 38 kOhm | 20 MHz | +2 mV | 15 mV | one clock edge late |
 
-Each lane runs 422 cases: 256 seeded offsets and ambient currents over the range, 126 on both
-sides of every code boundary, eight all-light and all-dark cases beyond both ends, and 32 resets
-after each of the first 16 rising edges. Every case checks the code against a reference search of
-the settled channel, `overrange` exactly at code 0 or 63 and always at the ends, the residual
-within half a step plus the comparator offset, `done` 15 cycles after the first edge and within
-2 us, the reset values while `rst_n` is low, and known, held outputs after `done`. On commit
-292639b `sh benches/logic/logic.sh` printed 2110 cases, 0 failures and 2 listed misses. The misses
-are in the late_slow lane, where a decision taken 50 ns after the code change is 0.4 mV short of
-the settled output and the code ends one off the reference, with the residual inside its bound.
-The `reset` bench holds reset from time zero with the clock stopped and running, in mid-search
-and after `done`, with `comp` at 0, 1 and x, and found no unknown output in 1905 samples.
+Each lane runs 473 cases. The 422 cases of the search are 256 seeded offsets and ambient
+currents over the range, 126 on both sides of every code boundary, eight all-light and all-dark
+cases beyond both ends, and 32 resets after each of the first 16 rising edges. Each checks the
+code against a reference search of the settled channel, `overrange` exactly at code 0 or 63 and
+always at the ends, the residual within half a step plus the comparator offset, `done` 15 cycles
+after the first edge and within 2 us, the reset values while `rst_n` is low, and known, held
+outputs after `done` with `track` low.
+
+The 51 re-trim cases drive `track` as the host does, high for six rising edges in each 1 us
+period. A model of the re-trim steps on the same `track` and `comp` as the logic, and every output
+is held to it every 10 ns, so `guard` and the rounding cell are low exactly while a test runs and
+the kept code returns after a cut.
+
+| Cases | Count | Held |
+|---|---|---|
+| track_search | 8 pairs | `track` high from before release to after `done` ends the search on the same code and edge as `track` low |
+| slow_ramp | 8 | ambient ramps of 0.7 uA up or down over 10 us: the code moves monotonically, at most one step a re-trim, to the reference code |
+| fast_ramp | 4 | ramps of 2.5 uA over 5 us, about three steps a re-trim: exactly one step a re-trim in the ramp's direction, then the reference code |
+| retrim_cut | 8 | `track` low at each of the four edges of a re-trim: code, `overrange`, round and `guard` as before it |
+| retrim_rearm | 4 | a cut re-trim, then a full one after a single low edge |
+| range_end | 3 | inputs beyond 63 and 0 set `overrange`, and back inside clear it |
+| retrim_reset | 8 | a reset in each cycle of a re-trim runs the full search to the reference code |
+
+On commit 55603d6 in CI, `sh benches/logic/logic.sh` printed 2365 cases, 0 failures and 2
+listed misses. The misses are in the late_slow lane, where a decision taken 50 ns after the code
+change is 0.4 mV short of the settled output and the code ends one off the reference, with the
+residual inside its bound. No re-trim case misses in the late lanes, which decide each test 50 ns
+after its code changed, with `guard` already low. The `reset` bench holds reset from time zero
+with the clock stopped and running, in mid-search, after `done` and during re-trims, with `comp`
+and `track` at 0, 1 and x, and found no unknown output in 3090 samples. With `track` at x after
+`done` the simulated RTL finishes a running re-trim and starts none, and x on `track` is a fault
+of the host.
 
 `flow/run.sh` takes lunet_cal through the stock OpenROAD flow on sky130hd, with the slow corner
 at ss, 1.60 V, -40 C and the fast corner at ff, 1.95 V, -40 C (the nearest Liberty views outside
-1.71 to 1.89 V), a 5% derate on both, `comp` arriving 55 ns after the rising edge, and outputs
-switching within 10 ns of it. On commit d051c69 it gave 106 cells (15 flip-flops) in 901 um2 on
-a 60 x 60 um die, no violation after detailed routing, 7.860 ns of setup slack (the `done` output
-at the slow corner) and 0.163 ns of hold slack (the reset synchroniser at the fast corner), in
-122 s of wall time on two cores.
+1.71 to 1.89 V), a 5% derate on both, `comp` arriving 55 ns after the rising edge, `track` 2 to
+10 ns after it from the host, and outputs switching within 10 ns of it. On commit 55603d6 in CI it
+gave 202 cells after synthesis in 1933 um2, 79% of the 50 x 50 um core, no violation after
+detailed routing, 7.844 ns of setup slack and 0.090 ns of hold slack. The re-trim doubled the
+area of the search alone (901 um2 on commit d051c69).
 
 ## Blocks
 

@@ -202,3 +202,11 @@ of the whole command.
   slot starts as `track` falls, not one cycle later as the plan's host rule asks. The host reads
   from the second rising edge after `track` falls, so the slot's first decision is not read. That
   decision is the one after the light edge that the channel bench excuses, so nothing is lost.
+- **Track bench over its CPU cap.** The first deck ran to 9.5 us, with a last re-trim after the
+  ramp and the residual read after it, and took 192.1 CPU seconds in CI's CPU-time stage on
+  commit 8e35da9, over the plan's 180 s a deck (channel 147.9 s in the same stage). The ramp now
+  ends with the sixth gap, the residual is read in a seventh slot kept dark, and the deck runs
+  8.35 us. In the CI run of commit 55603d6 it took 181.6 s beside a channel run of 172.2 s, on a
+  machine that ran every bench about 15% slower than in the run before. The deck costs about as
+  much as the channel bench, and a further cut would need a shorter ramp than the rated drift
+  over 6 us.
