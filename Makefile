@@ -29,7 +29,7 @@ build/lunet_channel.osdi: model/lunet_channel.va
 model: build/lunet_channel.osdi
 
 # MAIN JOB
-sim: logic
+sim: logic layout
 	signoff sim signoff/lunet.toml channel --corner tt
 
 # WHAT CI RUNS
@@ -58,7 +58,7 @@ cputime: logic model
 	  --out build/cputime/{} >/dev/null'
 
 # DESIGN REVIEW RUNS
-review: logic
+review: logic layout
 	for corner in $(CORNERS); do \
 	  for bench in bias opamp tia postamp buffer comparator dac; do \
 	    signoff sim signoff/lunet.toml $$bench --corner $$corner || exit 1; \
@@ -67,7 +67,7 @@ review: logic
 
 # DAC RANGE
 # ff_cold, 4 uA of ambient and 1.2 uA more for a 4 sigma offset, without mismatch.
-range: logic
+range: logic layout
 	signoff sim signoff/lunet.toml cal --corner ff_cold --samples 0 --at iamb=5.2e-6
 
 # CROSSED CORNERS
