@@ -165,17 +165,22 @@ def read_card(corner):
     return card
 
 
+def positive_value(text, pattern, source, name):
+    """The last positive, finite value that pattern captures in text."""
+    found = re.findall(pattern, text, re.M)
+    try:
+        value = float(found[-1])
+    except (IndexError, ValueError):
+        raise RecordError(f"{source} gives no {name}")
+    if not math.isfinite(value) or value <= 0:
+        raise RecordError(f"{source} gives {name} = {found[-1]}")
+    return value
+
+
 def read_step(corner):
     path = bench_product("comparator", corner)
     with open(path) as handle:
-        found = re.findall(r"^step_mv = (\S+)\s*$", handle.read(), re.M)
-    try:
-        step = float(found[-1]) * 1e-3
-    except (IndexError, ValueError):
-        raise RecordError(f"{path} gives no step_mv")
-    if not math.isfinite(step) or step <= 0:
-        raise RecordError(f"{path} gives step_mv = {found[-1]}")
-    return step
+        return positive_value(handle.read(), r"^step_mv = (\S+)\s*$", path, "step_mv") * 1e-3
 
 
 def prepare(corners, jobs, rerun):
@@ -776,14 +781,7 @@ def fastest_passing(outcomes):
 
 
 def card_value(card, name):
-    found = re.findall(rf"^\+\s*{name}\s*=\s*(\S+)\s*$", card, re.M)
-    try:
-        value = float(found[-1])
-    except (IndexError, ValueError):
-        raise RecordError(f"the model card gives no {name}")
-    if not math.isfinite(value) or value <= 0:
-        raise RecordError(f"the model card gives {name} = {found[-1]}")
-    return value
+    return positive_value(card, rf"^\+\s*{name}\s*=\s*(\S+)\s*$", "the model card", name)
 
 
 def record_drift(corners, folder, jobs):
