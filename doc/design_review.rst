@@ -90,11 +90,12 @@ drawing every block, made in the same way.
      - minor
      - The cap is kept.
      - ``make cputime`` (part of ``make test``) prints each channel bench's CPU time at tt, and
-       ``.ci/run`` prints each stage's time and the core count. On commit 55603d6, with the
-       ``track`` rows and five planted faults, it took 2018 s on 8 cores, with a cal run of 59.8
-       CPU seconds, a channel run of 172.2 and a track run of 181.6. The drift record and two
-       scratch runs shared the machine for its first seven minutes. On commit 8e35da9, alone, it
-       took 1651 s, with 51.7, 147.9 and 192.1 (the longer track deck of that commit).
+       ``.ci/run`` prints each stage's time and the core count. On commit e9d7180, with the
+       ``track`` rows and five planted faults, it took 1646 s on 8 cores, with a cal run of 46.8
+       CPU seconds, a channel run of 150.0 and a track run of 154.2. On commit 55603d6, with the
+       drift record and two scratch runs beside it for seven minutes, it took 2018 s (59.8, 172.2
+       and 181.6), and on commit 8e35da9 1651 s (51.7, 147.9 and 192.1 for the longer track deck
+       of that commit).
    * - S1
      - The loop bench opens each loop at the op-amp output. Once lunet_tia is extracted, the
        op-amp output and the output end of Rf and Cf are one net inside the drawn block, so no

@@ -37,7 +37,7 @@ wire loads stand for the runs between blocks. The Verilog-A model (`model/`) is 
 block benches at each corner, and the calibration logic is checked in Icarus and taken through
 the stock OpenROAD flow (`flow/`).
 
-Every figure below comes from `.ci/run` on a clean clone of commit 55603d6, on a machine with 8
+Every figure below comes from `.ci/run` on a clean clone of commit e9d7180, on a machine with 8
 cores, where both `signoff run signoff/lunet.toml` and `signoff run signoff/lunet_tia.toml` ended
 in SIGNOFF PASS. The channel benches run with nominal devices, and the cal and comparator rows
 over ten fixed mismatch seeds. The third column says what each figure simulates.
@@ -80,14 +80,13 @@ The same run caught all five planted faults: post-amplifier degeneration doubled
 89.41 dBOhm at ff_cold), post-amplifier loads at a third of their length (model transimpedance
 83.35 dBOhm at ff_hot), a search that ends one step early (2365 failures of the logic bench), a
 re-trim that sets test B one cycle early (214 failures), and an Rf segment wired into the dummy
-string (LVS of lunet_tia). `make test` took 2018 s on the 8 cores: 1795 s for
-`signoff/lunet.toml`, 20 s for `signoff/lunet_tia.toml` and 188 s for the CPU-time stage, which
-runs its benches side by side. The drift record and two scratch simulations shared the machine
-for the first seven minutes, and the run of commit 8e35da9 before it, alone, took 1651 s. One
-`signoff sim` at tt took 7.3 CPU seconds for ac, 10.9 for loop, 8.5 for noise, 14.7 for model,
-59.8 for cal, 59.1 for power, 172.2 for channel and 181.6 for track, measured while the others
-ran. Every channel bench ran about 15% slower than in the run of 8e35da9, and cal and channel
-1.75 and 1.37 times slower than in the CI run of commit 8ecb348 (34.1 and 125.8 s).
+string (LVS of lunet_tia). `make test` took 1646 s on the 8 cores: 1460 s for
+`signoff/lunet.toml`, 16 s for `signoff/lunet_tia.toml` and 157 s for the CPU-time stage, which
+runs its benches side by side. One `signoff sim` at tt took 8.3 CPU seconds for ac, 6.8 for
+loop, 7.2 for noise, 13.0 for model, 46.8 for cal, 51.2 for power, 150.0 for channel and 154.2
+for track, measured while the others ran. Cal and channel ran 1.37 and 1.19 times slower than in
+the CI run of commit 8ecb348 (34.1 and 125.8 s), and a CI run of commit 55603d6 with other runs
+beside it for its first seven minutes took 2018 s.
 
 `signoff run signoff/lunet.toml` prints the channel rows as met "on the schematic", because each
 bench still holds schematic blocks. Its note lists the blocks that it simulated from SPICE, and
@@ -116,9 +115,9 @@ the design are known and left as they are:
   ambient step of more than about 220 nA, or faster drift, reads wrong until the re-trims catch
   up or a reset runs a new calibration. `track` at x is a fault of the host: the simulated RTL
   gives no unknown output, but a gate netlist may.
-- CI took 1651 s on 8 cores alone and 2018 s with other runs beside it for seven minutes, against
+- CI took 1646 s on 8 cores alone and 2018 s with other runs beside it for seven minutes, against
   the 30 minutes it aims at. The track and channel benches take 150 to 180 CPU seconds each and a
-  cal run 52 to 60 on this machine, at the plan's caps of 180 and 60 s.
+  cal run 47 to 60 on this machine, from run to run, at the plan's caps of 180 and 60 s.
 - The calibration logic fills 79% of its 50 x 50 um core after the re-trim, and routes without
   violations.
 - Only lunet_tia is drawn. The other analog blocks and the top level are schematics, and the

@@ -5,7 +5,7 @@ ambient light after reset. The core, lunet_tia, is drawn and every channel figur
 simulated with its extraction (capacitance only). The other blocks are schematics with junction
 areas, and estimated wire loads stand for the runs between blocks. Each figure says what it
 simulates (extracted core, schematic, model, RTL or routed logic) and names the run that made it.
-"CI on 55603d6" is `.ci/run` on a clean clone of commit 55603d6 on 8 cores, which ended in
+"CI on e9d7180" is `.ci/run` on a clean clone of commit e9d7180 on 8 cores, which ended in
 SIGNOFF PASS for both configurations. Other runs are `signoff sim signoff/lunet.toml BENCH
 --corner CORNER` on the commit given; "nominal" means `--samples 0`, and "mismatch" means the ten
 fixed seeds that `signoff run` also uses.
@@ -43,33 +43,33 @@ high after `done` except while a re-trim test runs.
 
 | Parameter | View | Run | tt | Worst corner | Limit |
 |---|---|---|---|---|---|
-| Transimpedance | extracted core | ac, nominal, CI on 55603d6 | 93.67 dBOhm | 91.64 dBOhm (ff_hot) | at least 90 dBOhm |
-| -3 dB bandwidth | extracted core | ac, nominal, CI on 55603d6 | 44.4 MHz | 32.1 MHz (ss_hot) | at least 20 MHz, stretch 28 MHz |
-| Loop phase margin | extracted core | loop, nominal, CI on 55603d6 | 85.2 degrees | 61.7 degrees (ff_hot) | at least 50 degrees |
-| Input noise, 1 kHz to 20 MHz, from .noise | extracted core | noise, nominal, CI on 55603d6 | 1.88 pA/rtHz | 2.36 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
-| Output noise, rms | extracted core | noise, nominal, CI on 55603d6 | 0.41 mV | 0.52 mV (ss_hot) | |
+| Transimpedance | extracted core | ac, nominal, CI on e9d7180 | 93.67 dBOhm | 91.64 dBOhm (ff_hot) | at least 90 dBOhm |
+| -3 dB bandwidth | extracted core | ac, nominal, CI on e9d7180 | 44.4 MHz | 32.1 MHz (ss_hot) | at least 20 MHz, stretch 28 MHz |
+| Loop phase margin | extracted core | loop, nominal, CI on e9d7180 | 85.2 degrees | 61.7 degrees (ff_hot) | at least 50 degrees |
+| Input noise, 1 kHz to 20 MHz, from .noise | extracted core | noise, nominal, CI on e9d7180 | 1.88 pA/rtHz | 2.36 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
+| Output noise, rms | extracted core | noise, nominal, CI on e9d7180 | 0.41 mV | 0.52 mV (ss_hot) | |
 | Residual offset, 0 and 4 uA | extracted core | cal, nominal, e56dee5 | 2.06, 1.74 mV | -2.51 to 2.99 mV (all corners) | within 15 mV |
-| Residual offset, 0 and 4 uA | extracted core | cal, mismatch, CI on 55603d6 | -3.88 to 4.25 mV | -5.16 to 5.74 mV (all corners) | within 15 mV |
+| Residual offset, 0 and 4 uA | extracted core | cal, mismatch, CI on e9d7180 | -3.88 to 4.25 mV | -5.16 to 5.74 mV (all corners) | within 15 mV |
 | Residual offset, 0 and 4 uA, 40 seeds apart from CI's | extracted core | make yield, e56dee5 | | -7.05 to 9.51 mV (ss_hot, ff_hot) | within 15 mV |
 | Residual offset, 200 seeded offsets and ambients | model | make records, b0e6725 | -6.43 to 7.75 mV | -7.37 to 7.55 mV (ss_hot) | within 15 mV |
-| Calibration time from reset release | extracted core | cal, mismatch, CI on 55603d6 | 1.551 us | 1.552 us (ss_cold) | at most 2 us |
-| Wrong comparator samples, calibration then four 1 uA pulses | extracted core | channel, nominal, CI on 55603d6 | 0 | 0 (every corner) | 0 |
-| Dark margin | extracted core | channel, nominal, CI on 55603d6 | 18.7 mV | 12.5 mV (ff_hot) | at least 2.7 mV |
-| DAC full scale, 63 Iu | schematic | dac, nominal, CI on 55603d6 | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
-| Comparator threshold step with guard high | schematic | comparator, nominal, CI on 55603d6 | 14.7 mV | 12.2 to 18.1 mV | 10 to 20 mV |
-| Comparator offset at the buffer output | schematic | comparator, mismatch at tt, CI on 55603d6 | -0.93 to 1.47 mV | | within 4 mV |
-| Supply power, clock running | extracted core | power, nominal, CI on 55603d6 | 4.10 mW | | at most 8 mW at tt |
+| Calibration time from reset release | extracted core | cal, mismatch, CI on e9d7180 | 1.551 us | 1.552 us (ss_cold) | at most 2 us |
+| Wrong comparator samples, calibration then four 1 uA pulses | extracted core | channel, nominal, CI on e9d7180 | 0 | 0 (every corner) | 0 |
+| Dark margin | extracted core | channel, nominal, CI on e9d7180 | 18.7 mV | 12.5 mV (ff_hot) | at least 2.7 mV |
+| DAC full scale, 63 Iu | schematic | dac, nominal, CI on e9d7180 | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
+| Comparator threshold step with guard high | schematic | comparator, nominal, CI on e9d7180 | 14.7 mV | 12.2 to 18.1 mV | 10 to 20 mV |
+| Comparator offset at the buffer output | schematic | comparator, mismatch at tt, CI on e9d7180 | -0.93 to 1.47 mV | | within 4 mV |
+| Supply power, clock running | extracted core | power, nominal, CI on e9d7180 | 4.10 mW | | at most 8 mW at tt |
 | Supply power, clock running | extracted core | power, nominal, e56dee5 | | 4.32 mW (ff_hot) | |
-| Model bandwidth against the transistors | model against extracted core | model, nominal, CI on 55603d6 | 1.80% | 2.47% (ff_hot) | at most 10% |
-| Model transimpedance | model | model, nominal, CI on 55603d6 | 93.67 dBOhm | 91.64 dBOhm (ff_hot) | at least 90 dBOhm (project row) |
+| Model bandwidth against the transistors | model against extracted core | model, nominal, CI on e9d7180 | 1.80% | 2.47% (ff_hot) | at most 10% |
+| Model transimpedance | model | model, nominal, CI on e9d7180 | 93.67 dBOhm | 91.64 dBOhm (ff_hot) | at least 90 dBOhm (project row) |
 | Ambient rise tolerated after calibration | model | make records, b0e6725 | 260 nA | 220 nA (ss_cold, 0 uA) | |
-| Wrong comparator samples, 0.5 uA of ambient drift over 6 us up and down, re-trim on | extracted core | track, nominal, CI on 55603d6 | 0 | 0 (every corner) | 0 |
-| Residual offset after the drift | extracted core | track, nominal, CI on 55603d6 | 3.98, -2.28 mV | -3.84 to 5.42 mV (all corners) | within 15 mV |
+| Wrong comparator samples, 0.5 uA of ambient drift over 6 us up and down, re-trim on | extracted core | track, nominal, CI on e9d7180 | 0 | 0 (every corner) | 0 |
+| Residual offset after the drift | extracted core | track, nominal, CI on e9d7180 | 3.98, -2.28 mV | -3.84 to 5.42 mV (all corners) | within 15 mV |
 | Ambient ramp of 1.2 uA followed with no wrong sample | model | make records, 55603d6 | 0.2 uA/us | 0.2 uA/us (every corner) | rated 0.085 uA/us |
-| Logic testbench failures, 2365 cases | RTL in Icarus | logic, CI on 55603d6 | 0, and 2 listed misses | | 0 |
-| Unknown outputs after reset | RTL in Icarus | reset, CI on 55603d6 | 0 | | 0 |
-| Violations after detailed routing | routed, sky130hd | flow, CI on 55603d6 | 0 | | 0 |
-| Setup and hold slack, slow and fast, 5% derate | routed, sky130hd | flow, CI on 55603d6 | | 7.844 ns, 0.090 ns | at least 0 |
+| Logic testbench failures, 2365 cases | RTL in Icarus | logic, CI on e9d7180 | 0, and 2 listed misses | | 0 |
+| Unknown outputs after reset | RTL in Icarus | reset, CI on e9d7180 | 0 | | 0 |
+| Violations after detailed routing | routed, sky130hd | flow, CI on e9d7180 | 0 | | 0 |
+| Setup and hold slack, slow and fast, 5% derate | routed, sky130hd | flow, CI on e9d7180 | | 7.844 ns, 0.090 ns | at least 0 |
 
 The noise figure is the output noise from .noise, integrated from 1 kHz to 20 MHz, divided by the
 transimpedance at 100 kHz and by the square root of the band. It is an estimate, because ngspice
@@ -152,7 +152,7 @@ in every second slot, so dark samples are read while the code moves. The ambient
 test B is set. A seventh slot follows in the dark. Errors count the samples that the host reads,
 and the residual is the mean output 150 to 350 ns into the seventh slot.
 
-| Figure (track, nominal, extracted core, CI on 55603d6) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (track, nominal, extracted core, CI on e9d7180) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Wrong samples of 24 read, drift +0.5 and -0.5 uA (limit 0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | Residual after the drift, mV, +0.5 and -0.5 uA (limit 15) | 3.98, -2.28 | 0.04, 0.85 | 5.42, -2.26 | 2.51, -2.38 | 0.33, -3.84 |
@@ -436,7 +436,7 @@ the kept code returns after a cut.
 | range_end | 3 | inputs beyond 63 and 0 set `overrange`, and back inside clear it |
 | retrim_reset | 8 | a reset in each cycle of a re-trim runs the full search to the reference code |
 
-On commit 55603d6 in CI, `sh benches/logic/logic.sh` printed 2365 cases, 0 failures and 2
+On commit e9d7180 in CI, `sh benches/logic/logic.sh` printed 2365 cases, 0 failures and 2
 listed misses. The misses are in the late_slow lane, where a decision taken 50 ns after the code
 change is 0.4 mV short of the settled output and the code ends one off the reference, with the
 residual inside its bound. No re-trim case misses in the late lanes, which decide each test 50 ns
@@ -449,7 +449,7 @@ of the host.
 `flow/run.sh` takes lunet_cal through the stock OpenROAD flow on sky130hd, with the slow corner
 at ss, 1.60 V, -40 C and the fast corner at ff, 1.95 V, -40 C (the nearest Liberty views outside
 1.71 to 1.89 V), a 5% derate on both, `comp` arriving 55 ns after the rising edge, `track` 2 to
-10 ns after it from the host, and outputs switching within 10 ns of it. On commit 55603d6 in CI it
+10 ns after it from the host, and outputs switching within 10 ns of it. On commit e9d7180 in CI it
 gave 202 cells after synthesis in 1933 um2, 79% of the 50 x 50 um core, no violation after
 detailed routing, 7.844 ns of setup slack and 0.090 ns of hold slack. The re-trim doubled the
 area of the search alone (901 um2 on commit d051c69).

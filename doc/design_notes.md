@@ -206,7 +206,7 @@ of the whole command.
   ramp and the residual read after it, and took 192.1 CPU seconds in CI's CPU-time stage on
   commit 8e35da9, over the plan's 180 s a deck (channel 147.9 s in the same stage). The ramp now
   ends with the sixth gap, the residual is read in a seventh slot kept dark, and the deck runs
-  8.35 us. In the CI run of commit 55603d6 it took 181.6 s beside a channel run of 172.2 s, on a
-  machine that ran every bench about 15% slower than in the run before. The deck costs about as
-  much as the channel bench, and a further cut would need a shorter ramp than the rated drift
-  over 6 us.
+  8.35 us. In the CI run of commit e9d7180 it took 154.2 s beside a channel run of 150.0 s (181.6
+  and 172.2 s in the run of 55603d6, on a machine loaded by other runs at its start). The deck
+  costs about as much as the channel bench, and a further cut would need a shorter ramp than the
+  rated drift over 6 us.
