@@ -15,11 +15,13 @@ build/lunet_cal.vvp: rtl/lunet_cal.sv rtl/lunet_cal_cosim.sv
 logic: build/lunet_cal.vvp
 
 # LAYOUT
-build/gds/lunet_tia.gds: layout/lunet_tia.py
-	mkdir -p build/gds
-	$(PYTHON_EXE) layout/lunet_tia.py $@
+DRAWN := $(basename $(notdir $(filter-out layout/draw.py,$(wildcard layout/*.py))))
 
-layout: build/gds/lunet_tia.gds
+build/gds/%.gds: layout/%.py layout/draw.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
+
+layout: $(DRAWN:%=build/gds/%.gds)
 
 # MODEL
 build/lunet_channel.osdi: model/lunet_channel.va
