@@ -3,7 +3,7 @@ CROSSED = $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossed/lunet_crossed.toml | 
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout model sim test unit signoff cputime review range crossed yield pdcap records plots clean
+.PHONY: all setup setup-plots logic layout model sim test unit signoff cputime review range crossed yield pdcap records plots clean
 
 all: logic layout model
 
@@ -30,12 +30,28 @@ build/lunet_channel.osdi: model/lunet_channel.va
 
 model: build/lunet_channel.osdi
 
+# SET-UP
+# Installs what the targets below use where the machine lacks it: Python with pip, NumPy for the
+# model bench, the klayout module for the layout scripts and matplotlib for the plots.
+APT_GET := DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends
+
+setup:
+	@command -v python3 >/dev/null || { apt-get update && $(APT_GET) python3 python3-pip; }
+	@python3 -m pip --version >/dev/null 2>&1 || { apt-get update && $(APT_GET) python3-pip; }
+	@python3 -c "import numpy" 2>/dev/null || python3 -m pip install numpy
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || $(PYTHON_EXE) -m pip install klayout
+
+setup-plots: setup
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install matplotlib
+	@python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install klayout
+
 # MAIN JOB
-sim: logic layout
+sim: setup
+	$(MAKE) --no-print-directory logic layout
 	signoff sim signoff/lunet.toml channel --corner tt
 
 # WHAT CI RUNS
-test:
+test: setup
 	@for stage in logic layout model unit signoff cputime; do \
 	  start=$$(date +%s); $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage took $$(( $$(date +%s) - start )) s"; \
@@ -50,14 +66,11 @@ signoff: logic layout model
 	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
-# CPU TIME OF EACH CHANNEL BENCH
-# One run of each at tt, without mismatch, side by side; the cal row runs 100 of these.
-CPUTIME_BENCHES := ac loop noise power channel model
-cputime: logic model
-	@printf '%s\n' $(CPUTIME_BENCHES) cal track | xargs -P 8 -I{} sh -c \
-	  'case {} in cal) at="--at iamb=4e-6";; track) at="--at drift=0.5e-6";; *) at="";; esac; \
-	  /usr/bin/time -f "cpu_s {} %U" signoff sim signoff/lunet.toml {} --corner tt --samples 0 $$at \
-	  --out build/cputime/{} >/dev/null'
+# CPU TIME OF EACH BENCH
+# Every deck prints the CPU time of its own ngspice process, so the runs of the last signoff
+# are read rather than run again.
+cputime:
+	python3 benches/cpu_report.py build/signoff
 
 # DESIGN REVIEW RUNS
 review: logic layout
@@ -93,14 +106,14 @@ pdcap: layout
 
 # MODEL RECORDS
 # Pulse trains, ambient steps, calibration over seeded offsets and drift with re-trim on the Verilog-A model, at every corner.
-records: logic layout model
+records: setup logic layout model
 	python3 model/records.py pulses
 	python3 model/records.py ambient
 	python3 model/records.py calibration
 	python3 model/records.py drift
 
 # DATASHEET PLOTS
-plots: logic layout
+plots: setup-plots logic layout
 	python3 doc/plots.py
 
 clean:

@@ -22,5 +22,7 @@ meas ac peak_db max zdb
 let peaking_db = peak_db - zt_dbohm
 echo "peaking_db = $&peaking_db"
 wrdata ac.txt zdb
+* CPU
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -22,5 +22,7 @@ echo "i_op_ua = $&i_op"
 echo "i_comp_ua = $&i_comp"
 echo "i_dac_ua = $&i_dac"
 echo "pbias_vsg_v = $&vsg"
+* CPU
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -49,5 +49,7 @@ let buf_ref = buf_gain / sqrt(2)
 meas ac buf_bw_hz when buf=buf_ref fall=1
 let buf_bw_mhz = buf_bw_hz / 1e6
 echo "buf_bw_mhz = $&buf_bw_mhz"
+* CPU
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -16,9 +16,10 @@ iamb 0 pd {iamb}
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(clk) v(rst_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 * KLU and a 20 ns step limit in place of the 0.5 ns print step cut the CPU time
-* of the extracted core by half, with the same figures to four digits.
+* of the extracted core by half, with the same figures to four digits. The run ends
+* 50 ns after the residual window.
 option klu
-tran 0.5n 2.4u 0 20n
+tran 0.5n 2.25u 0 20n
 
 * CALIBRATION TIME
 let half = v(vdd)[0] / 2
@@ -53,6 +54,6 @@ let decision_ns = (second_fall - t_trial) * 1e9
 echo "decision_ns = $&decision_ns"
 
 * CPU
-rusage totcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -19,6 +19,7 @@ ilight 0 light pwl(0 0
 + 4.52u 0 4.522u 1u 4.92u 1u 4.922u 0
 + 5.52u 0 5.522u 1u 5.92u 1u 5.922u 0
 + 6.2u 0 8.2u 0.6u)
+* The run stops at 7.9 us and 0.51 uA, past the first light read at every corner.
 vlight light pd 0
 
 .control
@@ -27,9 +28,11 @@ save v(outp) v(outn) v(clk) v(comp) v(done) i(vlight)
 * KLU and a 20 ns step limit, as in the cal bench, where the 0.5 ns print step alone
 * would limit the step.
 option klu
-tran 0.5n 8.3u 0 20n
+tran 0.5n 7.9u 0 20n
 let vdiff = v(outp) - v(outn)
 let light = i(vlight)
 wrdata channel.txt v(clk) v(comp) v(done) light vdiff
+* CPU
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -48,31 +48,46 @@ destroy all
 * TRIP POINT SEARCH
 * Bisection on the post-amplifier input, one fresh transient a trial. The first falling edge
 * (50 ns) sets comp to a known prior state, the trial level follows at 100 ns, and comp is read
-* 45 ns after the second falling edge. The trip point is taken at the buffer output, and a search
-* that never sees both decisions reports 1000 mV.
-* Cases: 1 rising from comp = 0, 2 falling from comp = 1, 3 rising with guard high
+* 25 ns after the second falling edge. The trip point is taken at the buffer output, where the
+* chain gains about 3.4.
+* Cases: 1 rising from comp = 0, within +-8.5 mV of zero to 0.07 mV; 2 falling from comp = 1,
+* within +-1.7 mV of the rising trip to 0.03 mV; 3 rising with guard high, from 8.5 to 24 mV
+* over the rising trip to 0.12 mV. A search that never sees both decisions reports 1000 mV.
 foreach case_id 1 2 3
   let guard_level = 0
   let prior = -5m
+  set lo = -0.0025
+  set hi = 0.0025
+  let trials = 8
   if $case_id = 2
     let prior = 5m
+    let lo = $trip_input - 0.0005
+    let hi = $trip_input + 0.0005
+    set lo = "$&lo"
+    set hi = "$&hi"
+    let trials = 7
   end
   if $case_id = 3
     let guard_level = $supply
+    let lo = $trip_input + 0.0025
+    let hi = $trip_input + 0.007
+    set lo = "$&lo"
+    set hi = "$&hi"
+    let trials = 7
   end
   alter vguard = guard_level
-  alter @vstep[pwl] = [ 0 $&prior 100n $&prior 101n 0 196n 0 ]
-  set lo = -0.006
-  set hi = 0.012
+  alter @vstep[pwl] = [ 0 $&prior 100n $&prior 101n 0 176n 0 ]
   set buf_lo = 1
   set buf_hi = -1
   let k = 0
-  while k < 11
+  * A 0.1 ns step gives the figures of a 0.05 ns one, and 0.2 ns shows 0.6 mV of false
+  * hysteresis at ss_hot.
+  while k < trials
     let trial = ($lo + $hi) / 2
     alter vdin = trial
-    tran 0.05n 196n
+    tran 0.1n 176n
     let buf_diff = v(outp) - v(outn)
-    meas tran decision find v(comp) at=195n
+    meas tran decision find v(comp) at=175n
     meas tran buf_at_edge find buf_diff at=149n
     if decision > $supply / 2
       set hi = "$&trial"
@@ -109,8 +124,8 @@ end
 alter vguard = 0
 alter vdin = 0
 let over = $trip_input + 0.3m
-alter @vstep[pwl] = [ 0 -5m 100n -5m 101n $&over 200n $&over ]
-tran 0.05n 200n
+alter @vstep[pwl] = [ 0 -5m 100n -5m 101n $&over 176n $&over ]
+tran 0.1n 176n
 let buf_diff = v(outp) - v(outn)
 meas tran buf_decide find buf_diff at=149n
 meas tran t_edge when v(clk)=$supply/2 fall=2
@@ -121,7 +136,7 @@ meas tran vsd_p find tail_vsd_p at=140n
 meas tran vsd_n find tail_vsd_n at=140n
 meas tran vds_p find v(outp) at=140n
 meas tran vds_n find v(outn) at=140n
-meas tran idd avg i(vddc) from=100n to=200n
+meas tran idd avg i(vddc) from=100n to=176n
 let decide_ns = (t_settled - t_edge) * 1e9
 let overdrive_mv = buf_decide * 1000 - $trip_rise
 let pre_tail_vsd_v = min(vsd_p, vsd_n)
@@ -139,5 +154,7 @@ let step_mv = $trip_step - $trip_rise
 echo "offset_mv = $&offset_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "step_mv = $&step_mv"
+* CPU
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -167,5 +167,7 @@ delete all
 noise v(ndiff) vsig dec 10 1e3 20e6
 let noise_pa_rthz = onoise_total / sqrt(20e6 - 1e3) * 1e12
 echo "noise_pa_rthz = $&noise_pa_rthz"
+* CPU
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

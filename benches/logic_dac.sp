@@ -62,5 +62,7 @@ end
 let final_round = v(round)[length(time) - 1] / v(done)[length(time) - 1]
 echo "final_code = $&final_code"
 echo "final_round = $&final_round"
+* CPU
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

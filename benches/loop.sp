@@ -34,5 +34,7 @@ alter vz_n ac = 0
 alter iz_n ac = 1
 ac dec 40 10k 3g
 wrdata loop_n_current.txt i(vz_n)
+* CPU
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -23,5 +23,7 @@ let in_pa_rthz = onoise_total / ac1.zt / sqrt(20e6 - 1e3) * 1e12
 let out_rms_mv = onoise_total * 1e3
 echo "in_pa_rthz = $&in_pa_rthz"
 echo "out_rms_mv = $&out_rms_mv"
+* CPU
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

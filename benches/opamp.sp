@@ -63,5 +63,7 @@ setplot previous
 let en_nv_rthz = inoise_spectrum[30]*1e9
 let en_10k_nv_rthz = inoise_spectrum[10]*1e9
 print en_nv_rthz en_10k_nv_rthz
+* CPU
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -64,5 +64,7 @@ noise v(mid_p, mid_n) vdin dec 20 1k 20meg
 setplot noise2
 let post_en_nv_rthz = inoise_total / sqrt(20meg - 1k) * 1e9
 echo "post_en_nv_rthz = $&post_en_nv_rthz"
+* CPU
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -16,10 +16,12 @@ save i(vdd) v(vdd)
 * KLU and a 20 ns step limit, as in the cal bench, where the 0.5 ns print step alone
 * would limit the step.
 option klu
-tran 0.5n 2.4u 0 20n
+tran 0.5n 2.2u 0 20n
 * Two clock periods after calibration, so the latch and the logic buffers count.
 meas tran supply avg i(vdd) from=2.0u to=2.2u
 let p_mw = -supply * v(vdd)[0] * 1e3
 echo "p_mw = $&p_mw"
+* CPU
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

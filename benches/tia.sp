@@ -107,5 +107,7 @@ let scale = 1e12/(10^($ztdb/20)*sqrt(20e6 - 1e3)*sqrt(2))
 let in_pa_rthz = onoise_total*scale
 print in_pa_rthz
 print all > noise_totals.txt
+* CPU
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

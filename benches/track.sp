@@ -48,6 +48,7 @@ let light = i(vlight)
 let half = vecmax(v(clk)) / 2
 let code = (v(c5) gt half) * 32 + (v(c4) gt half) * 16 + (v(c3) gt half) * 8 + (v(c2) gt half) * 4 + (v(c1) gt half) * 2 + (v(c0) gt half)
 wrdata track.txt v(clk) v(comp) v(done) v(track) light vdiff code
-rusage totcputime
+* CPU
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

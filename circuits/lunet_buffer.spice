@@ -2,8 +2,8 @@
 
 * FOLLOWERS
 * Each sits in its own isolated p-well with the body on the source, so there is no body effect.
-xm_fol_p vdd in_p out_p out_p sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=5.075 as=5.075 pd=37.03 ps=37.03  ; 200 MHz into the comparator pair and 200 fF
-xm_fol_n vdd in_n out_n out_n sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=5.075 as=5.075 pd=37.03 ps=37.03  ; 200 MHz into the comparator pair and 200 fF
+xm_fol_p vdd in_p out_p out_p sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=2 ad=6.525 as=6.525 pd=45.87 ps=45.87  ; 200 MHz into the comparator pair and 200 fF
+xm_fol_n vdd in_n out_n out_n sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=2 ad=6.525 as=6.525 pd=45.87 ps=45.87  ; 200 MHz into the comparator pair and 200 fF
 
 * SINKS
 xm_bias ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 10 uA unit

@@ -10,12 +10,12 @@ from draw import bus, capacitor, gate_bar, pin, rect, resistor, resistor_implant
 # The pair and its load sit side by side, so the mirror and first buses run straight across both.
 
 X0 = 4.5
-WIDTH = 41.0
+WIDTH = 42.6
 HEIGHT = 70.36
 BIAS = 27.5  # bottom of the bias strips
 PAIR = 46.9
 LOAD = PAIR + 14.0
-LOAD_X = 22.0
+LOAD_X = 23.0
 STRAPS = {"sum": 1.2, "tail": 2.8, "out": 30.75, "first": 34.5}
 IBN = 39.65
 
@@ -45,25 +45,29 @@ def opamp(layout):
     # COMPENSATION
     capacitor(cell, 6.8, 1.7, 24.0)
     resistor(cell, STRAPS["first"], 14.0, 6.0)
-    stack(cell, 34.25, 14.55, 34.75, 15.55, "met1", "met4")
-    rect(cell, "met4", 30.5, 14.55, 34.75, 15.55)
+    rect(cell, "met4", 30.5, 14.55, 32.6, 15.55)
+    stack(cell, 32.2, 14.55, 32.6, 15.55, "met3", "met4")
+    rect(cell, "met3", 32.2, 14.55, 34.75, 15.55)
+    stack(cell, 34.25, 14.55, 34.75, 15.55, "met1", "met3")
     stack(cell, 34.25, 22.7, 34.75, 23.7, "met1", "met3")
 
     # BIAS MIRROR
-    # xn1 and xn2 share the top gate bar, and xn0 keeps its own 4 um strip beside them
+    # xn1 and xn2 share one strip and its gate bar, and xn0 keeps its own 4 um strip beside them.
+    # Their sources return on a met1 and met2 rail over the tap strip, which the level above joins.
     tap(cell, 0.41, BIAS - 0.84, WIDTH - 0.41, BIAS - 0.34, "p", metal=True)
-    rect(cell, "met1", -0.5, BIAS - 0.84, 0.41, BIAS - 0.34)
+    rect(cell, "met1", -0.5, BIAS - 1.34, WIDTH - 0.41, BIAS - 0.34)
+    stack(cell, -0.5, BIAS - 1.34, WIDTH - 0.41, BIAS - 0.34, "met1", "met2")
     strips = (
-        (X0, 16.0, ["vss"] + ["tail", "vss"] * 8, "tail", 2.4),
-        (27.0, 16.0, ["vss", "out"] * 3, "out", 27.0),
-        (35.5, 4.0, ["vss", "ibn"], None, None),
+        (X0, 16.0, ["vss"] + ["tail", "vss"] * 8 + ["out", "vss"] * 2 + ["out"], {"tail": 2.4, "out": 26.3}),
+        (35.5, 4.0, ["vss", "ibn"], {}),
     )
     bars = {}
-    for x0, width, columns, net, start in strips:
+    for x0, width, columns, buses in strips:
         fingers = range(len(columns) - 1)
-        centres = transistors(cell, x0, BIAS, "nfet", width, 1.0, columns, [(fingers, 1, True, 0)])
-        if net:
-            bus(cell, centres, columns, net, BIAS + 7.4, BIAS + 8.6, start, centres[-1] + 0.145)
+        centres = transistors(cell, x0, BIAS, "nfet", width, 1.0, columns, [(fingers, 1, True, 0)], dummies=1)
+        for net, start in buses.items():
+            last = max(x for x, name in zip(centres, columns) if name == net)
+            bus(cell, centres, columns, net, BIAS + 7.4, BIAS + 8.6, start, last + 0.145)
             drop(cell, net, BIAS + 8.0)
         for x, name in zip(centres, columns):
             if name == "vss":
@@ -88,7 +92,7 @@ def opamp(layout):
     inn = [finger for index, unit in enumerate(pattern) if unit == "A" for finger in (2 * index, 2 * index + 1)]
     inp = [finger for index, unit in enumerate(pattern) if unit == "B" for finger in (2 * index, 2 * index + 1)]
     gates = [(inn, side, False, 0) for side in (1, -1)] + [(inp, side, False, 1) for side in (1, -1)]
-    pair_centres = transistors(cell, X0, PAIR, "nfet_lvt", 20.0, 0.35, pair, gates)
+    pair_centres = transistors(cell, X0, PAIR, "nfet_lvt", 20.0, 0.35, pair, gates, dummies=1)
     bus(cell, pair_centres, pair, "tail", PAIR + 5.0, PAIR + 6.2, 2.4, pair_centres[-1] + 0.145)
     drop(cell, "tail", PAIR + 5.6)
     strap(cell, "tail", BIAS + 7.75, PAIR + 5.85)
@@ -112,11 +116,12 @@ def opamp(layout):
     load = units(pattern, {"": "vdd", "A": "mirror", "B": "first"}) + ["out", "vdd"] * 2 + ["out"]
     mirror, first = range(0, 16), range(16, 21)
     load_centres = transistors(cell, LOAD_X, LOAD, "pfet_lvt", 7.2, 0.5, load,
-                               [(mirror, -1, True, 0), (first, -1, True, 0)])
+                               [(mirror, -1, True, 0), (first, -1, True, 0)], dummies=-1)
     end = load_centres[-1] + 0.145
+    outer = 0.79  # dummy finger beyond each end
     centres, columns = pair_centres + load_centres, pair + load
     bus(cell, centres, columns, "mirror", LOAD + 0.5, LOAD + 1.7, X0, load_centres[len(mirror)])
-    bus(cell, centres, columns, "first", LOAD + 2.9, LOAD + 4.1, X0, 37.0)
+    bus(cell, centres, columns, "first", LOAD + 2.9, LOAD + 4.1, X0, 37.9)
     bus(cell, load_centres, load, "out", LOAD + 5.3, LOAD + 6.5, 30.0, end)
     drop(cell, "first", LOAD + 3.5)
     drop(cell, "out", LOAD + 5.9)
@@ -124,7 +129,7 @@ def opamp(layout):
     strap(cell, "out", 25.5, LOAD + 6.15)
 
     # gates up to their buses
-    for fingers, x, bus_low in ((mirror, 23.3, LOAD + 0.5), (first, 36.5, LOAD + 2.9)):
+    for fingers, x, bus_low in ((mirror, 24.2, LOAD + 0.5), (first, 37.4, LOAD + 2.9)):
         _, _, low, high = gate_bar(load_centres, 0.5, fingers, LOAD, 7.2, -1)
         middle = (low + high) / 2
         stack(cell, x - 0.25, middle - 0.2, x + 0.25, middle + 0.2, "met1", "met2")
@@ -135,10 +140,14 @@ def opamp(layout):
     for x, name in zip(load_centres, load):
         if name == "vdd":
             rect(cell, "met1", x - 0.13, top - 0.09, x + 0.13, top + 0.84)
-    ring(cell, LOAD_X - 0.75, LOAD - 1.37, end + 0.75, top + 0.84, "n")
-    tap(cell, LOAD_X - 0.75, top + 0.34, end + 0.75, top + 0.84, "n", metal=True)
-    rect(cell, "met1", -0.5, top + 0.34, LOAD_X - 0.75, top + 0.84)
-    rect(cell, "nwell", LOAD_X - 0.93, LOAD - 1.55, end + 0.93, top + 1.02)
+    left, right = LOAD_X - outer - 0.75, end + outer + 0.75
+    ring(cell, left, LOAD - 1.37, right, top + 0.84, "n")
+    tap(cell, left, top + 0.34, right, top + 0.84, "n", metal=True)
+    rect(cell, "nwell", left - 0.18, LOAD - 1.55, right + 0.18, top + 1.02)
+
+    # vdd rail on met1 and met2 over the tap strip, out to the axis
+    rect(cell, "met1", -0.5, top + 0.34, right, top + 1.6)
+    stack(cell, -0.5, top + 0.34, right, top + 1.6, "met1", "met2")
 
     # GUARD RING
     ring(cell, 0.0, 0.0, WIDTH, HEIGHT, "p", metal=("bottom",))
@@ -204,8 +213,11 @@ def main(path):
         capacitor(top, -inner - 12.1 if sign < 0 else inner, y0 + 3.0, 12.1)
         rect(top, "met3", sign * 20.0, y0 + 15.0, sign * 21.0, sum_track[1])
         stack(top, sign * 20.0, sum_track[0], sign * 21.0, sum_track[1], "met2", "met3")
-        stack(top, sign * 24.4, fb_track[0] - 0.1, sign * 25.0, fb_track[1] + 0.1, "met2", "met4")
-        rect(top, "met4", sign * 24.4, y0 + 14.9, sign * 25.0, fb_track[1] + 0.1)
+        # top plate down to met3 within 2 um of the capacitor, then up to the fb track
+        rect(top, "met4", sign * 24.4, y0 + 14.9, sign * 25.0, y0 + 16.9)
+        stack(top, sign * 24.4, y0 + 16.5, sign * 25.0, y0 + 16.9, "met3", "met4")
+        rect(top, "met3", sign * 24.4, y0 + 16.5, sign * 25.0, fb_track[1] + 0.1)
+        stack(top, sign * 24.4, fb_track[0] - 0.1, sign * 25.0, fb_track[1] + 0.1, "met2", "met3")
 
         # PORT LABELS
         pin(top, "met2", f"fb_{name}", sign * 9.5, fb_track[0], sign * 10.5, fb_track[1])
@@ -216,11 +228,18 @@ def main(path):
         pin(top, "met2", f"ibn_{name}", ibn - 0.25, base + BIAS + 9.5, ibn + 0.25, base + BIAS + 10.5)
 
     # SUPPLIES
+    # The supply current leaves on the met2 rails of the op-amps, pinned at the axis and at each
+    # outer end. The strap on the axis only ties the resistor ring to the op-amp rings.
     rect(top, "met1", -0.3, y0 + 19.36, 0.3, base + 0.41)
     stack(top, -0.3, y0 + 19.36, 0.3, y0 + 19.77, "li", "met1")
-    pin(top, "met1", "vss", -0.3, y0 + 19.8, 0.3, y0 + 20.6)
-    pin(top, "met1", "vdd", 1.0, base + LOAD + 7.54, 2.0, base + LOAD + 8.04)
-    pin(top, "met1", "vref", 0.0, base + PAIR + 9.6, 0.4, base + PAIR + 10.4)
+    vss = (base + BIAS - 1.34, base + BIAS - 0.34)
+    vdd = (base + LOAD + 7.54, base + LOAD + 8.8)
+    for x1, x2 in ((-0.4, 0.4), (-42.6, -41.6), (41.6, 42.6)):
+        pin(top, "met2", "vss", x1, vss[0], x2, vss[1])
+    for x1, x2 in ((-0.4, 0.4), (-41.8, -40.8), (40.8, 41.8)):
+        pin(top, "met2", "vdd", x1, vdd[0], x2, vdd[1])
+    stack(top, -0.4, base + PAIR + 9.6, 0.4, base + PAIR + 10.4, "met1", "met2")
+    pin(top, "met2", "vref", -0.4, base + PAIR + 9.6, 0.4, base + PAIR + 10.4)
 
     layout.write(path)
 

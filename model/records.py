@@ -2,7 +2,6 @@
 import argparse
 import bisect
 import csv
-import glob
 import math
 import os
 import random
@@ -10,7 +9,6 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from string import Template
@@ -28,6 +26,7 @@ VVP = os.path.join(ROOT, "build", "lunet_cal.vvp")
 DECK = os.path.join(ROOT, "model", "records", "channel.sp")
 FIXTURE = os.path.join(ROOT, "benches", "fixture.sp")
 CONFIG = "signoff/lunet.toml"
+BENCH_CONFIG = {"comparator": "signoff/lunet_comparator.toml"}
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 JOBS = 4
 
@@ -104,56 +103,27 @@ def corner_settings():
     return {corner["name"]: corner for corner in corners}
 
 
-def bench_inputs(bench):
-    paths = [os.path.join(ROOT, "signoff", name) for name in ("lunet.toml", "corners.toml", "lunet.limits.toml")]
-    paths += glob.glob(os.path.join(ROOT, "circuits", "*.spice"))
-    paths += glob.glob(os.path.join(ROOT, "build", "gds", "*.gds"))
-    if bench == "model":
-        paths += [os.path.join(ROOT, "model", "bench.py"), os.path.join(ROOT, "model", "lunet_channel.va"), OSDI,
-                  FIXTURE, os.path.join(ROOT, "benches", "ac.sp")]
-    else:
-        paths.append(os.path.join(ROOT, "benches", f"{bench}.sp"))
-    return paths
-
-
 def bench_product(bench, corner):
     folder = os.path.join(RECORDS, f"{bench}_{corner}", "spec", bench, corner)
     return os.path.join(folder, "params.sp" if bench == "model" else "run.log")
 
 
-def bench_stamp(bench, corner):
+def bench_log(bench, corner):
     return os.path.join(RECORDS, f"{bench}_{corner}.log")
-
-
-def bench_is_fresh(bench, corner):
-    """A bench's results are reused while its stamp, dated at the start of its run, is newer than every input."""
-    stamp = bench_stamp(bench, corner)
-    if not (os.path.isfile(stamp) and os.path.isfile(bench_product(bench, corner))):
-        return False
-    newest = max(os.path.getmtime(path) for path in bench_inputs(bench) if os.path.exists(path))
-    return os.path.getmtime(stamp) > newest
 
 
 def run_bench(task):
     bench, corner = task
-    stamp = bench_stamp(bench, corner)
-    if os.path.exists(stamp):
-        os.remove(stamp)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+    log = bench_log(bench, corner)
+    command = ["signoff", "sim", BENCH_CONFIG.get(bench, CONFIG), bench, "--corner", corner, "--samples", "0",
                "--out", os.path.relpath(os.path.join(RECORDS, f"{bench}_{corner}"), ROOT)]
-    started = time.time()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
+    with open(log, "w") as handle:
+        handle.write(output)
     if result.returncode != 0:
-        with open(stamp + ".failed", "w") as handle:
-            handle.write(output)
         tail = " | ".join(output.strip().splitlines()[-3:])
         raise RecordError(f"{' '.join(command)} exited with {result.returncode}: {tail}")
-    with open(stamp, "w") as handle:
-        handle.write(output)
-    os.utime(stamp, (started, started))
-    if os.path.exists(stamp + ".failed"):
-        os.remove(stamp + ".failed")
 
 
 def read_card(corner):
@@ -183,16 +153,11 @@ def read_step(corner):
         return positive_value(handle.read(), r"^step_mv = (\S+)\s*$", path, "step_mv") * 1e-3
 
 
-def prepare(corners, jobs, rerun):
-    """Model card, threshold step and supply at each corner."""
+def prepare(corners, jobs):
+    """Model card, threshold step and supply at each corner, from benches run afresh."""
     for path, target in ((OSDI, "model"), (VVP, "logic")):
         if not os.path.isfile(path):
             raise RecordError(f"{path} is missing; build it with 'make {target}'")
-    sources = {OSDI: [os.path.join(ROOT, "model", "lunet_channel.va")],
-               VVP: glob.glob(os.path.join(ROOT, "rtl", "*.sv"))}
-    for path, inputs in sources.items():
-        if any(os.path.getmtime(source) > os.path.getmtime(path) for source in inputs):
-            raise RecordError(f"{path} is older than its sources; build it again with make")
     for tool in ("ngspice", "signoff"):
         if not shutil.which(tool):
             raise RecordError(f"{tool} is not on the path")
@@ -202,13 +167,11 @@ def prepare(corners, jobs, rerun):
         raise RecordError("no such corner in signoff/corners.toml: " + ", ".join(unknown))
 
     # The comparator bench is the long one, so it goes first.
-    tasks = [(bench, corner) for bench in ("comparator", "model") for corner in corners
-             if rerun or not bench_is_fresh(bench, corner)]
-    if tasks:
-        print("running " + ", ".join(f"{bench} at {corner}" for bench, corner in tasks), flush=True)
-        failures = parallel(run_bench, tasks, jobs)
-        if failures:
-            raise RecordError("; ".join(str(error) for error in failures.values()))
+    tasks = [(bench, corner) for bench in ("comparator", "model") for corner in corners]
+    print("running " + ", ".join(f"{bench} at {corner}" for bench, corner in tasks), flush=True)
+    failures = parallel(run_bench, tasks, jobs)
+    if failures:
+        raise RecordError("; ".join(str(error) for error in failures.values()))
     return {corner: {"vdd": float(settings[corner]["vdd"]), "card": read_card(corner), "step": read_step(corner)}
             for corner in corners}
 
@@ -908,8 +871,6 @@ def main():
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"processes at a time, at most {JOBS}")
     parser.add_argument("--count", type=int, default=CAL_COUNT, help="calibrations at each corner")
     parser.add_argument("--seed", type=int, default=CAL_SEED, help="seed of the calibration draws")
-    parser.add_argument("--rerun-benches", action="store_true",
-                        help="run the model and comparator benches even where their results are newer than the sources")
     options = parser.parse_args()
     if not 1 <= options.jobs <= JOBS:
         parser.error(f"--jobs must lie from 1 to {JOBS}")
@@ -921,7 +882,7 @@ def main():
     try:
         if os.path.isdir(folder):
             shutil.rmtree(folder)
-        corners = prepare(names, options.jobs, options.rerun_benches)
+        corners = prepare(names, options.jobs)
         os.makedirs(folder)
         if options.record == "pulses":
             outcome = record_pulses(corners, folder, options.jobs)
