@@ -17,18 +17,20 @@ PAIR = 46.9
 LOAD = PAIR + 14.0
 LOAD_X = 23.0
 STRAPS = {"sum": 1.2, "tail": 2.8, "out": 30.75, "first": 34.5}
+WIDE = {"tail": 1.8, "out": 1.0}  # straps that carry the tail and output currents, with eight and four via2
 IBN = 39.65
 
 
 def strap(cell, net, y1, y2):
-    x = STRAPS[net]
-    rect(cell, "met3", x - 0.25, y1, x + 0.25, y2)
+    x, half = STRAPS[net], WIDE.get(net, 0.5) / 2
+    rect(cell, "met3", x - half, y1, x + half, y2)
 
 
 def drop(cell, net, y, low="met2"):
     """Via stack from low up to met3 under a strap."""
-    x, half = STRAPS[net], 0.2 if low == "met1" else 0.25
-    stack(cell, x - 0.25, y - half, x + 0.25, y + half, low, "met3")
+    x, half = STRAPS[net], WIDE.get(net, 0.5) / 2
+    height = 0.2 if low == "met1" else min(half, 0.5)
+    stack(cell, x - half, y - height, x + half, y + height, low, "met3")
 
 
 def units(pattern, nets):
@@ -58,7 +60,7 @@ def opamp(layout):
     rect(cell, "met1", -0.5, BIAS - 1.34, WIDTH - 0.41, BIAS - 0.34)
     stack(cell, -0.5, BIAS - 1.34, WIDTH - 0.41, BIAS - 0.34, "met1", "met2")
     strips = (
-        (X0, 16.0, ["vss"] + ["tail", "vss"] * 8 + ["out", "vss"] * 2 + ["out"], {"tail": 2.4, "out": 26.3}),
+        (X0, 16.0, ["vss"] + ["tail", "vss"] * 8 + ["out", "vss"] * 2 + ["out"], {"tail": 1.85, "out": 26.3}),
         (35.5, 4.0, ["vss", "ibn"], {}),
     )
     bars = {}
@@ -93,9 +95,9 @@ def opamp(layout):
     inp = [finger for index, unit in enumerate(pattern) if unit == "B" for finger in (2 * index, 2 * index + 1)]
     gates = [(inn, side, False, 0) for side in (1, -1)] + [(inp, side, False, 1) for side in (1, -1)]
     pair_centres = transistors(cell, X0, PAIR, "nfet_lvt", 20.0, 0.35, pair, gates, dummies=1)
-    bus(cell, pair_centres, pair, "tail", PAIR + 5.0, PAIR + 6.2, 2.4, pair_centres[-1] + 0.145)
+    bus(cell, pair_centres, pair, "tail", PAIR + 5.0, PAIR + 6.2, 1.85, pair_centres[-1] + 0.145)
     drop(cell, "tail", PAIR + 5.6)
-    strap(cell, "tail", BIAS + 7.75, PAIR + 5.85)
+    strap(cell, "tail", BIAS + 7.5, PAIR + 6.1)
 
     # inn rows drop to the sum strap, and inp rows meet outside the ring where the mirrored half joins them
     spans = []
@@ -126,7 +128,7 @@ def opamp(layout):
     drop(cell, "first", LOAD + 3.5)
     drop(cell, "out", LOAD + 5.9)
     strap(cell, "first", 22.7, LOAD + 3.75)
-    strap(cell, "out", 25.5, LOAD + 6.15)
+    strap(cell, "out", 25.5, LOAD + 6.4)
 
     # gates up to their buses
     for fingers, x, bus_low in ((mirror, 24.2, LOAD + 0.5), (first, 37.4, LOAD + 2.9)):
