@@ -3,7 +3,7 @@ CROSSED = $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossed/lunet_crossed.toml | 
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup setup-plots logic layout model sim test unit signoff cputime review range crossed yield pdcap records plots clean
+.PHONY: all setup setup-plots logic layout model sim test unit signoff cputime review range crossed yield comparator-seeds pdcap records plots clean
 
 all: logic layout model
 
@@ -98,6 +98,12 @@ crossed: logic layout
 yield: logic layout
 	signoff sim signoff/lunet.toml cal --corner ss_hot,ff_hot --at iamb=0,4e-6 --samples 40 --seed 1 -j 4 \
 	  --out build/yield
+
+# COMPARATOR OFFSET BEYOND THE CI SEEDS
+# Seed 1 draws samples 10001 to 10020 of the drawn comparator, apart from the ten that CI runs.
+comparator-seeds: logic layout
+	signoff sim signoff/lunet_comparator.toml comparator --corner tt --samples 20 --seed 1 -j 4 \
+	  --out build/comparator_seeds
 
 # PHOTODIODE CAPACITANCE FOR STABILITY
 pdcap: layout

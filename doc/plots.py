@@ -127,17 +127,41 @@ def model_agreement():
     figure.savefig(os.path.join(ROOT, "doc", "model.png"), dpi=90)
 
 
-# LAYOUT OF THE CORE
-def core_layout():
+# LAYOUTS
+def save_layout(path, picture, width, height):
     import klayout.lay as lay
 
     view = lay.LayoutView()
-    view.load_layout(os.path.join(ROOT, "build", "gds", "lunet_tia.gds"), True)
+    view.load_layout(path, True)
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
-    view.save_image(os.path.join(ROOT, "doc", "lunet_tia.png"), 560, 660)
+    view.save_image(os.path.join(ROOT, "doc", picture), width, height)
+
+
+def core_layout():
+    save_layout(os.path.join(ROOT, "build", "gds", "lunet_tia.gds"), "lunet_tia.png", 560, 660)
+
+
+def signal_path_layout():
+    """The post-amplifier, buffer and comparator side by side, 10 um apart."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    tops = []
+    for name in ("lunet_postamp", "lunet_buffer", "lunet_comparator"):
+        layout.read(os.path.join(ROOT, "build", "gds", f"{name}.gds"))
+        tops.append(layout.cell(name))
+    row = layout.create_cell("signal_path")
+    x = 0.0
+    for cell in tops:
+        box = cell.dbbox()
+        row.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + 10.0
+    path = os.path.join(ROOT, "build", "gds", "signal_path.gds")
+    layout.write(path)
+    save_layout(path, "signal_path.png", 760, 300)
 
 
 if __name__ == "__main__":
@@ -146,3 +170,4 @@ if __name__ == "__main__":
     track()
     model_agreement()
     core_layout()
+    signal_path_layout()

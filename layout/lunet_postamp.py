@@ -36,6 +36,7 @@ TALLEST = 2 * HEAD + max(LOAD, DEGENERATION)
 
 LEFT = -27.0
 RIGHT = 32.41
+RISER = 31.0  # ibn riser beyond the tail rows
 RAIL = ROW + TALLEST + 0.55  # bottom of the vdd rail
 TOP = RAIL + 1.6
 
@@ -53,7 +54,7 @@ def tails(cell):
     for y0, columns, side in ((LOWER, LOWER_COLUMNS, -1), (UPPER, UPPER_COLUMNS, 1)):
         fingers = range(len(columns) - 1)
         centres = transistors(cell, TAIL_X0, y0, "nfet", TAIL_W, TAIL_L, columns, [(fingers, side, True, 0)], dummies=side)
-        rows.append((y0, columns, centres, side))
+        rows.append(centres)
 
         # drains on met2 buses, joined to the straps
         for net, offset, x in (("src_p", 0.4, SRC_P), ("src_n", 2.4, SRC_N)):
@@ -74,24 +75,23 @@ def tails(cell):
     # The tap strip between the rows collects every source on met1 and feeds the rail through via1.
     middle = LOWER + TAIL_W + 0.3
     tap(cell, LEFT + 0.41, middle, RIGHT - 0.41, middle + 0.5, "p")
-    rect(cell, "met1", LEFT + 0.41, middle, 30.5, middle + 0.5)
-    cuts(cell, "mcon", LEFT + 0.41, middle, 30.5, middle + 0.5, 0.12)
-    cuts(cell, "via1", LEFT + 0.6, middle, 30.3, middle + 0.5, 0.1, 0.64)
+    rect(cell, "met1", LEFT + 0.41, middle, RISER - 0.5, middle + 0.5)
+    cuts(cell, "mcon", LEFT + 0.41, middle, RISER - 0.5, middle + 0.5, 0.12)
+    cuts(cell, "via1", LEFT + 0.6, middle, RISER - 0.7, middle + 0.5, 0.1, 0.64)
     rect(cell, "met2", LEFT, middle - 0.2, RIGHT, middle + 0.7)
     pin(cell, "met2", "vss", LEFT + 0.5, middle - 0.2, LEFT + 1.5, middle + 0.7)
 
     # BIAS
     # The diode drain rises to the upper gate bar, and a met1 riser beyond the row ends joins both bars.
-    riser = (31.0, 31.5)
-    _, end_bar, low_bar, high_bar = gate_bar(rows[0][2], TAIL_L, range(10), LOWER, TAIL_W, -1)
-    rect(cell, "met1", end_bar - 0.2, low_bar, riser[1], high_bar)
-    _, end_top, low_top, high_top = gate_bar(rows[1][2], TAIL_L, range(11), UPPER, TAIL_W, 1)
-    diode = rows[1][2][-1]
+    _, end_bar, low_bar, high_bar = gate_bar(rows[0], TAIL_L, range(10), LOWER, TAIL_W, -1)
+    rect(cell, "met1", end_bar - 0.2, low_bar, RISER + 0.5, high_bar)
+    _, end_top, low_top, high_top = gate_bar(rows[1], TAIL_L, range(11), UPPER, TAIL_W, 1)
+    diode = rows[1][-1]
     rect(cell, "met1", diode - 0.13, UPPER + TAIL_W - 0.09, diode + 0.13, high_top)
-    rect(cell, "met1", end_top - 0.2, low_top, riser[1], high_top)
-    rect(cell, "met1", riser[0], low_bar, riser[1], high_top)
-    via_stack(cell, sum(riser) / 2, LOWER + 1.5, "met1", "met3")
-    pin(cell, "met3", "ibn", riser[0], LOWER + 1.25, riser[1], LOWER + 2.25)
+    rect(cell, "met1", end_top - 0.2, low_top, RISER + 0.5, high_top)
+    rect(cell, "met1", RISER, low_bar, RISER + 0.5, high_top)
+    via_stack(cell, RISER + 0.25, LOWER + 1.5, "met1", "met3")
+    pin(cell, "met3", "ibn", RISER, LOWER + 1.25, RISER + 0.5, LOWER + 2.25)
 
 
 def pair(cell):
@@ -114,7 +114,7 @@ def pair(cell):
     inner = (centres[3] - 0.2, centres[8] + 0.2)
     bus(cell, centres, columns, "src_p", PAIR + 0.4, PAIR + 1.6, *span)
     bus(cell, centres, columns, "src_n", PAIR + 2.2, PAIR + 3.4, *inner)
-    bus(cell, centres, columns, "out_n", PAIR + 11.6, PAIR + 12.8, *inner)
+    bus(cell, centres, columns, "out_n", PAIR + 11.6, PAIR + 12.8, *span)  # full span, so both outputs carry the same bus
     bus(cell, centres, columns, "out_p", PAIR + 13.4, PAIR + 14.6, *span)
     stack(cell, SRC_P - 0.2, PAIR + 0.4, SRC_P + 0.2, PAIR + 1.6, "met2", "met3")
     stack(cell, SRC_N - 0.2, PAIR + 2.2, SRC_N + 0.2, PAIR + 3.4, "met2", "met3")
@@ -139,27 +139,27 @@ def resistors(cell):
         resistor(cell, x, ROW, DEGENERATION if kind == "R" else LOAD, implants=False)
     resistor_implants(cell, xs[0] - 0.705, ROW, xs[-1] + 0.705, ROW + TALLEST)
 
-    def top_head(kind):
-        return ROW + 2 * HEAD + (DEGENERATION if kind == "R" else LOAD) - 1.08
+    def top_head(length):
+        return ROW + 2 * HEAD + length - 1.08
 
     # degeneration heads, reached by the src straps from the tails
     via_stack(cell, SRC_P, ROW + 1.08, "met1", "met3", 0.2)
-    via_stack(cell, SRC_N, top_head("R"), "met1", "met3", 0.2)
+    via_stack(cell, SRC_N, top_head(DEGENERATION), "met1", "met3", 0.2)
     strap(cell, SRC_P, LOWER + 0.4, ROW + 1.28)
-    strap(cell, SRC_N, LOWER + 2.4, top_head("R") + 0.2)
+    strap(cell, SRC_N, LOWER + 2.4, top_head(DEGENERATION) + 0.2)
 
     # outputs on the bottom heads, vdd on the top ones
     for x, name, bottom in ((OUT_P, "out_p", PAIR + 13.4), (OUT_N, "out_n", PAIR + 11.6)):
         strap(cell, x, bottom, ROW + 1.28)
-        via_stack(cell, x, ROW + 1.08, "met1", "met3", 0.2)
+        via_stack(cell, x, ROW + 1.08, "met1", "met3", 0.6)
         pin(cell, "met3", name, x - 0.2, ROW - 0.7, x + 0.2, ROW + 0.3)
-        rect(cell, "met1", x - 0.655, top_head("A"), x + 0.655, RAIL + 1.2)
+        rect(cell, "met1", x - 0.655, top_head(LOAD), x + 0.655, RAIL + 1.2)
         stack(cell, x - 0.655, RAIL, x + 0.655, RAIL + 1.2, "met1", "met2")
 
     # dummies tied to the tap strip below the row, top head to bottom head on met1
     for x in (xs[0], xs[-1]):
         rect(cell, "li", x - 0.5, ROW - 1.0, x + 0.5, ROW + 0.5)
-        rect(cell, "met1", x - 0.655, ROW + 0.05, x + 0.655, ROW + TALLEST - 0.05)
+        rect(cell, "met1", x - 0.655, ROW + 0.05, x + 0.655, ROW + 2 * HEAD + LOAD - 0.05)
 
 
 def main(path):

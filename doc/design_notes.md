@@ -210,3 +210,47 @@ of the whole command.
   and 172.2 s in the run of 55603d6, on a machine loaded by other runs at its start). The deck
   costs about as much as the channel bench, and a further cut would need a shorter ramp than the
   rated drift over 6 us.
+
+## Drawing the signal path
+
+Figures in this section come from `signoff run signoff/BLOCK.toml` on the extracted block, from
+single runs of `signoff sim signoff/lunet.toml BENCH --corner tt --samples 0`, or from scratch
+runs outside the benches where they say so.
+
+- **Strip ends of lunet_tia.** The outer fingers of the input pairs, the PMOS loads and the bias
+  mirrors had no neighbour beyond them. Each strip now ends in a dummy finger whose gate, source
+  and drain sit on the strip's end column, which LVS drops as shorted. A dummy tied to vss with
+  its other side on the tail was refused by LVS as a device of its own (scratch layout), so every
+  dummy takes its end column's net. xn1 and xn2 now share one strip, because two dummies
+  between them would not fit, and the load moved 1.0 um outward from the pair to keep its n-well
+  0.34 um and its n-tap implant 0.38 um from the pair's dummy. The core went from 134 to 150
+  MOSFETs and from 729 to 756 fF of wiring, and the lower phase margin at ff_hot from 63.1 to
+  61.3 degrees (`signoff run signoff/lunet_tia.toml`).
+- **Supply current through li.** Each op-amp returned about 0.88 mA from its bias tap strip to
+  the ring bottom through the 0.41 um li sides of its guard ring, about 410 Ohm. The bias sources
+  now return on a 1.0 um rail of met1 and met2 over the tap strip, and the load sources on a
+  1.26 um rail of met1 and met2 over the n-tap strip, each pinned on met2 at the axis and at both
+  outer ends. The resistor ring and the op-amp rings carry no DC current.
+- **One via2 under the tail strap.** The 0.65 mA tail current and the 0.21 mA output current each
+  passed one via2 at each end of their met3 straps, five and 1.6 times the 0.13 mA that the
+  project's 125 C rule allows a via2. The tail strap is now 1.8 um wide with eight via2 at each
+  end, and the output strap 1.0 um wide with four.
+- **met4 past the MIM capacitors.** The op-amp's Cc and the core's Cf reached their top plates
+  through met4 runs 4.0 and 6.8 um long. Each top plate now drops to met3 1.8 um past its
+  capacitor, the nearest that capm.11 (1.34 um from capm to other met3) and capm.2b (1.2 um from
+  the bottom plate) allow.
+- **Comparator bench cost.** The bench bisected each trip point 11 times over 18 mV at the
+  post-amplifier input, on transients of 196 ns at a 0.05 ns step, and took 64 CPU seconds at tt
+  (schematic). The rising trip now searches +-2.5 mV in 8 steps, the falling trip +-0.5 mV round
+  it in 7 and the stepped trip 2.5 to 7 mV above it in 7, which resolves 0.07, 0.03 and 0.12 mV
+  at the buffer output, and comp is read at 175 ns. With a 0.05 ns step this gave the same
+  figures to within those steps. A 0.2 ns step gave 0.6 mV of false hysteresis at ss_hot, and
+  0.5 ns moved the offset by 0.23 mV and the step by 0.5 mV at tt, so the step is 0.1 ns. At tt
+  the bench now gives offset 0.017 mV, hysteresis 0.034 mV, step 14.71 mV and decision 2.49 ns
+  (before -0.005, 0, 14.69 and 2.52) in 19.5 CPU seconds, and at ss_hot hysteresis 0.034 mV and
+  step 18.00 mV (before 0 and 18.08), all on the schematic in scratch copies of the deck.
+- **CPU check.** The CPU-time stage of CI ran eight benches again after the sign-off run, for
+  157 to 181 s of CI time. Every deck now prints the CPU time of its own ngspice process, read
+  from /proc by `benches/cpu_time.py` through ngspice's `shell`, and the stage reads those
+  figures from the runs that sign-off has just made. ngspice substitutes every `$` in a control
+  line, so the reading sits in a script rather than in an awk line.
