@@ -43,21 +43,37 @@ save clk comp outp outn vdd vddc xcomp.src_p xcomp.src_n i(vddc)
 op
 let supply = v(vdd)
 set supply = "$&supply"
+let offset_at_zero = v(outp) - v(outn)
+set chain_offset = "$&offset_at_zero"
 destroy all
+
+* CHAIN OFFSET
+* The post-amplifier and buffer mismatch moves the trip point at the input by several mV, so the
+* search is centred on the input that nulls the buffer output, found from two operating points.
+alter vdin = 1m
+op
+let offset_at_zero = $chain_offset
+let chain_gain = (v(outp) - v(outn) - offset_at_zero) / 1m
+let centre = 0 - offset_at_zero / chain_gain
+set centre = "$&centre"
+destroy all
+alter vdin = 0
 
 * TRIP POINT SEARCH
 * Bisection on the post-amplifier input, one fresh transient a trial. The first falling edge
 * (50 ns) sets comp to a known prior state, the trial level follows at 100 ns, and comp is read
 * 25 ns after the second falling edge. The trip point is taken at the buffer output, where the
 * chain gains about 3.4.
-* Cases: 1 rising from comp = 0, within +-8.5 mV of zero to 0.07 mV; 2 falling from comp = 1,
+* Cases: 1 rising from comp = 0, within +-8.5 mV of the centre to 0.07 mV; 2 falling from comp = 1,
 * within +-1.7 mV of the rising trip to 0.03 mV; 3 rising with guard high, from 8.5 to 24 mV
 * over the rising trip to 0.12 mV. A search that never sees both decisions reports 1000 mV.
 foreach case_id 1 2 3
   let guard_level = 0
   let prior = -5m
-  set lo = -0.0025
-  set hi = 0.0025
+  let lo = $centre - 0.0025
+  let hi = $centre + 0.0025
+  set lo = "$&lo"
+  set hi = "$&hi"
   let trials = 8
   if $case_id = 2
     let prior = 5m

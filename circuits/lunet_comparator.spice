@@ -8,8 +8,8 @@ xm_step step ibp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.9 pd=
 
 * PREAMPLIFIER
 * Each input device sits in its own n-well tied to its source, so the split tails see no body effect.
-xm_in_p pre_p in_p src_p src_p sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=24.65 as=24.65 pd=174.93 ps=174.93  ; 1.2 mV pair sigma
-xm_in_n pre_n in_n src_n src_n sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=24.65 as=24.65 pd=174.93 ps=174.93  ; 1.2 mV pair sigma
+xm_in_p pre_p in_p src_p src_p sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=4 ad=23.2 as=23.2 pd=161.16 ps=161.16  ; 1.2 mV pair sigma
+xm_in_n pre_n in_n src_n src_n sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=4 ad=23.2 as=23.2 pd=161.16 ps=161.16  ; 1.2 mV pair sigma
 xr_deg_p src_p mid vdd sky130_fd_pr__res_high_po w=2.85 l=5.3  ; 750 Ohm, sets the threshold step
 xr_deg_n mid src_n vdd sky130_fd_pr__res_high_po w=2.85 l=5.3  ; 750 Ohm, sets the threshold step
 xr_load_p pre_p vss vss sky130_fd_pr__res_high_po w=1.41 l=61.3  ; 14.4 kOhm, 0.65 V at 45 uA for the latch inputs
@@ -36,8 +36,8 @@ xm_ck3_n ckb ck2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 * NMOS inputs, because pfet_01v8 needs over 1 V of Vsg and the preamplifier output sits near 0.65 V.
 * lat_p stays high when in_p wins.
 xm_sa_tail tail ckb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_sa_in_p x_p pre_p tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45  ; 1.9 mV pair sigma, divided by the preamplifier gain
-xm_sa_in_n x_n pre_n tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45  ; 1.9 mV pair sigma, divided by the preamplifier gain
+xm_sa_in_p x_p pre_p tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 1.9 mV pair sigma, divided by the preamplifier gain
+xm_sa_in_n x_n pre_n tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 1.9 mV pair sigma, divided by the preamplifier gain
 xm_sa_nx_p lat_p lat_n x_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_sa_nx_n lat_n lat_p x_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_sa_px_p lat_p lat_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
