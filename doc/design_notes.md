@@ -254,3 +254,33 @@ runs outside the benches where they say so.
   from /proc by `benches/cpu_time.py` through ngspice's `shell`, and the stage reads those
   figures from the runs that sign-off has just made. ngspice substitutes every `$` in a control
   line, so the reading sits in a script rather than in an awk line.
+- **Post-amplifier pair in one strip.** The degeneration splits the two sources, so A and B of the
+  pair share no column and ABBA cannot sit in one diffusion strip as the op-amp pair does. Each
+  unit of two 15 um fingers round its drain has its own strip with a dummy at each end, which
+  also gives src_p and src_n the same surroundings. The pair went from six fingers of 10 um a
+  device to four of 15 um, which moved the tt gain by less than 0.01% (`postamp`, schematic).
+- **Split post-amplifier loads ran high.** The first row, D A B B A D with the loads in two 8.3 um
+  segments, gave 4328 Ohm a load and a gain of 3.73 at tt. The kit's res_high_po model adds
+  about 255 Ohm of end resistance to every segment, and LVS merges series segments without a
+  complaint. Each load is now one 16.6 um segment (4074 Ohm), mirrored about the degeneration on
+  the axis, and the gain is 3.50 at tt (`signoff run signoff/lunet_postamp.toml`).
+- **One via1 at the load heads.** The post-amplifier's first load heads passed 96 uA through one
+  via1, 1.19 times the rule. The heads now carry 1.2 um stacks of nine via1 and nine via2.
+- **Comparator search window.** The cheaper bench first searched the rising trip within +-2.5 mV
+  of zero at the post-amplifier input. With the drawn comparator, mismatch in the post-amplifier
+  and the buffer put CI's samples 7 to 9 outside it, and they printed 500 and 1000 mV
+  (`signoff run signoff/lunet_comparator.toml`). The bench now takes the chain's own offset and
+  gain from two operating points and centres the window on the input that nulls the buffer
+  output. The ten samples then read -3.04 to 1.64 mV, as a scratch copy with a +-8 mV window in
+  11 steps had given.
+- **Junction area on shorted dummies.** Magic puts the whole diffusion area of a net on the
+  zero-length terminal of one shorted dummy and still gives every finger its own share, so a
+  net with a dummy carries its junction area about twice in the extraction. In the comparator
+  the area of src_n landed on a tail-mirror dummy in the vdd well, a 98.6 um2 junction from
+  src_n to vdd that does not exist, which moves the offset by about -0.15 mV at tt and -0.31 mV
+  at ss_hot (scratch copy of the extraction with that area zeroed). Which dummy takes the area
+  follows Magic's device order, so the layout cannot steer it, and the extraction is simulated
+  as Magic writes it.
+- **Narrow columns.** draw.py gives each source or drain column 0.26 um of met1, which fails
+  met1.5 over the single mcon of a 0.42 um device. The comparator's small devices widen their
+  column met1 to 0.29 um in the block's own script.
