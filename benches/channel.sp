@@ -13,13 +13,13 @@ iamb 0 pd 2.5u
 
 * LIGHT
 * Four 1 uA pulses of 400 ns, 1 us apart, then a slow ramp to 0.6 uA that finds the threshold.
+* The run stops at 7.4 us and 0.51 uA, past the first light read at every corner.
 ilight 0 light pwl(0 0
-+ 2.52u 0 2.522u 1u 2.92u 1u 2.922u 0
-+ 3.52u 0 3.522u 1u 3.92u 1u 3.922u 0
-+ 4.52u 0 4.522u 1u 4.92u 1u 4.922u 0
-+ 5.52u 0 5.522u 1u 5.92u 1u 5.922u 0
-+ 6.2u 0 8.2u 0.6u)
-* The run stops at 7.9 us and 0.51 uA, past the first light read at every corner.
++ 2.02u 0 2.022u 1u 2.42u 1u 2.422u 0
++ 3.02u 0 3.022u 1u 3.42u 1u 3.422u 0
++ 4.02u 0 4.022u 1u 4.42u 1u 4.422u 0
++ 5.02u 0 5.022u 1u 5.42u 1u 5.422u 0
++ 5.7u 0 7.7u 0.6u)
 vlight light pd 0
 
 .control
@@ -28,7 +28,7 @@ save v(outp) v(outn) v(clk) v(comp) v(done) i(vlight)
 * KLU and a 20 ns step limit, as in the cal bench, where the 0.5 ns print step alone
 * would limit the step.
 option klu
-tran 0.5n 7.9u 0 20n
+tran 0.5n 7.4u 0 20n
 let vdiff = v(outp) - v(outn)
 let light = i(vlight)
 wrdata channel.txt v(clk) v(comp) v(done) light vdiff

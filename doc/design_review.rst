@@ -6,7 +6,8 @@ as a concrete failing case. The table keeps each case, its severity, the fix tak
 and the run that covers it. Runs named ``signoff sim BENCH`` are made with
 ``signoff sim signoff/lunet.toml BENCH --corner CORNER``; ``make review`` runs the block benches at
 all five corners. The T cases come from a second reading, of the background re-trim and of
-drawing every block, made in the same way.
+drawing every block, and the V cases from a fourth, of the top level, its LEF and the metal of
+each block, both made in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -147,8 +148,10 @@ drawing every block, made in the same way.
      - erodes CI time
      - Each block is drawn with no more fingers than its matching needs, and a block that breaks
        the caps of 60 s for cal and 180 s for any deck is redrawn before the next is started.
-     - Not built yet: only lunet_tia is drawn. ``make cputime`` in ``make test`` prints the CPU
-       time of each channel bench, now with ``track``.
+     - lunet_tia, lunet_postamp, lunet_buffer and lunet_comparator are drawn, and the DAC and
+       the bias block are not yet. Every deck prints its own ngspice CPU time, and the
+       ``cputime`` stage of ``make test`` lists each bench's runs in the sign-off with their
+       median and largest time against the caps.
    * - T3
      - Drawing ``lunet_afe_open`` as one cell removes the estimated wire loads that the model
        bench reads from ``circuits/lunet_afe.spice``, so the ``model_agreement`` row fails.
@@ -163,3 +166,43 @@ drawing every block, made in the same way.
      - The row holds each output current within 10% of nominal and vref from 0.80 to 1.10 V.
      - Not built yet: lunet_bias is not drawn. The ``bias`` bench on its extraction at every
        corner once it is.
+   * - V1
+     - The two post-amplifier faults edit only the schematic. Once the post-amplifier is drawn,
+       ``ac`` and the model bench simulate its extraction, so neither fault moves a figure and the
+       faults check fails.
+     - blocks sign-off
+     - A schematic fault on a drawn block is planted in its layout script too, with
+       ``build = "make layout"``, so LVS still matches.
+     - The faults check of ``signoff run signoff/lunet.toml``: the doubled degeneration fails
+       ``transimpedance`` and the short loads fail ``model_transimpedance``.
+   * - V2
+     - Port labels on the label datatype are plain text to Magic, so ``lef write`` finds no
+       port, and a pin written without ``-hide`` exposes its whole net.
+     - blocks the lef check of the top level
+     - Every port is a pin shape with its text on the metal's pin datatype (68/16 to 71/16),
+       drawn by ``pin`` in ``layout/draw.py``, on met2 or met3 in every drawn block.
+     - LVS of each drawn block matches every port. The LEF and its check wait for the top level,
+       which is not drawn yet.
+   * - V3
+     - With the matching kept, the channel needs about 490 extracted devices, which takes cal
+       and channel past their CPU caps and CI past its 30 minutes.
+     - erodes CI time
+     - The comparator's mismatch run moved to ``signoff/lunet_comparator.toml`` and its bench
+       shrank from 34 transients at 0.05 ns to 23 at 0.1 ns, the channel, cal and power decks
+       end once their rows have what they read, and the CPU check reads the sign-off's own runs.
+     - The ``cputime`` stage of ``make test`` and CI's time in the README.
+   * - V4
+     - lunet_tia returned 0.87 mA an op-amp through the li sides of its guard ring, about
+       0.3 V at ss_cold that a capacitance-only extraction cannot show, and its vss strap ran
+       over the electromigration limit.
+     - erodes headroom in silicon
+     - Every drawn block returns its supply current on met1 and met2 rails to pins on met2,
+       with rails and vias sized by one 125 C rule.
+     - The worst supply drop at ss_cold and the worst current ratio of each drawn block, worked
+       by hand, in the datasheet.
+   * - V5
+     - The via3 to a MIM top plate lands on met3 at least 1.34 um from capm, so met4 cannot stay
+       over the capacitor alone.
+     - minor
+     - met4 only over a MIM and within 2 um of it, and no met5, in every drawn block.
+     - DRC of each drawn block. In lunet_tia met4 now ends 1.8 um past Cc and Cf.
