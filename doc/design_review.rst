@@ -96,7 +96,10 @@ each block, both made in the same way.
        CPU seconds, a channel run of 150.0 and a track run of 154.2. On commit 55603d6, with the
        drift record and two scratch runs beside it for seven minutes, it took 2018 s (59.8, 172.2
        and 181.6), and on commit 8e35da9 1651 s (51.7, 147.9 and 192.1 for the longer track deck
-       of that commit).
+       of that commit). Since commit 01a8b55 the stage reads the CPU time that every deck prints
+       in the sign-off's own runs. On commit 019bccf, with four blocks drawn, ``make test`` took
+       884 s, and the largest runs took 42.8 s (cal), 147.4 s (channel) and 135.0 s (track), with
+       eight runs side by side.
    * - S1
      - The loop bench opens each loop at the op-amp output. Once lunet_tia is extracted, the
        op-amp output and the output end of Rf and Cf are one net inside the drawn block, so no
@@ -112,8 +115,8 @@ each block, both made in the same way.
      - blocks CI time
      - The op-amp has 67 wider fingers in place of 175, with the schematic's nf to match, and the
        cal, channel and power transients use KLU and a 20 ns step limit.
-     - ``make cputime`` in ``make test`` prints the CPU time of each channel bench, and
-       ``.ci/run`` prints each stage's time and the core count.
+     - The ``cputime`` stage of ``make test`` prints the CPU time of each bench's runs in the
+       sign-off, and ``.ci/run`` prints each stage's time and the core count.
    * - S3
      - The op-amp is compensated for the TIA noise gain and is not unity-gain stable. With no
        photodiode (0.11 pF of DAC on the input) the extracted loop keeps 31.7 degrees at ss_cold,

@@ -1,14 +1,15 @@
 # LUNET datasheet
 
 LUNET turns a photodiode current into a differential voltage and nulls its own offset and the
-ambient light after reset. The core, lunet_tia, is drawn and every channel figure here is
-simulated with its extraction (capacitance only). The other blocks are schematics with junction
-areas, and estimated wire loads stand for the runs between blocks. Each figure says what it
-simulates (extracted core, schematic, model, RTL or routed logic) and names the run that made it.
-"CI on e9d7180" is `.ci/run` on a clean clone of commit e9d7180 on 8 cores, which ended in
-SIGNOFF PASS for both configurations. Other runs are `signoff sim signoff/lunet.toml BENCH
---corner CORNER` on the commit given; "nominal" means `--samples 0`, and "mismatch" means the ten
-fixed seeds that `signoff run` also uses.
+ambient light after reset. The core (lunet_tia), the post-amplifier, the buffer and the comparator
+are drawn, and every channel figure here simulates their extractions (capacitance only). The DAC
+and the bias block are schematics with junction areas, and estimated wire loads stand for the runs
+between blocks. Each figure says what it simulates and names the run that made it. "Drawn blocks
+extracted" means the four drawn blocks from their extractions, and "extracted core" a run made
+when only lunet_tia was drawn. "CI on 019bccf" is `.ci/run` on a clean clone of commit 019bccf on
+8 cores, which ended in SIGNOFF PASS for all five configurations. Other runs are `signoff sim
+signoff/lunet.toml BENCH --corner CORNER` on the commit given; "nominal" means `--samples 0`, and
+"mismatch" means the ten fixed seeds that `signoff run` also uses.
 
 ## Ports
 
@@ -43,33 +44,34 @@ high after `done` except while a re-trim test runs.
 
 | Parameter | View | Run | tt | Worst corner | Limit |
 |---|---|---|---|---|---|
-| Transimpedance | extracted core | ac, nominal, CI on e9d7180 | 93.67 dBOhm | 91.64 dBOhm (ff_hot) | at least 90 dBOhm |
-| -3 dB bandwidth | extracted core | ac, nominal, CI on e9d7180 | 44.4 MHz | 32.1 MHz (ss_hot) | at least 20 MHz, stretch 28 MHz |
-| Loop phase margin | extracted core | loop, nominal, CI on e9d7180 | 85.2 degrees | 61.7 degrees (ff_hot) | at least 50 degrees |
-| Input noise, 1 kHz to 20 MHz, from .noise | extracted core | noise, nominal, CI on e9d7180 | 1.88 pA/rtHz | 2.36 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
-| Output noise, rms | extracted core | noise, nominal, CI on e9d7180 | 0.41 mV | 0.52 mV (ss_hot) | |
+| Transimpedance | drawn blocks extracted | ac, nominal, CI on 019bccf | 93.67 dBOhm | 91.66 dBOhm (ff_hot) | at least 90 dBOhm |
+| -3 dB bandwidth | drawn blocks extracted | ac, nominal, CI on 019bccf | 44.6 MHz | 32.2 MHz (ss_hot) | at least 20 MHz, stretch 28 MHz |
+| Loop phase margin | drawn blocks extracted | loop, nominal, CI on 019bccf | 82.2 degrees | 59.5 degrees (ff_hot) | at least 50 degrees |
+| Input noise, 1 kHz to 20 MHz, from .noise | drawn blocks extracted | noise, nominal, CI on 019bccf | 1.88 pA/rtHz | 2.36 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
+| Output noise, rms | drawn blocks extracted | noise, nominal, CI on 019bccf | 0.41 mV | 0.52 mV (ss_hot) | |
 | Residual offset, 0 and 4 uA | extracted core | cal, nominal, e56dee5 | 2.06, 1.74 mV | -2.51 to 2.99 mV (all corners) | within 15 mV |
-| Residual offset, 0 and 4 uA | extracted core | cal, mismatch, CI on e9d7180 | -3.88 to 4.25 mV | -5.16 to 5.74 mV (all corners) | within 15 mV |
+| Residual offset, 0 and 4 uA | drawn blocks extracted | cal, mismatch, CI on 019bccf | -4.30 to 4.64 mV | -5.31 to 5.51 mV (all corners) | within 15 mV |
 | Residual offset, 0 and 4 uA, 40 seeds apart from CI's | extracted core | make yield, e56dee5 | | -7.05 to 9.51 mV (ss_hot, ff_hot) | within 15 mV |
 | Residual offset, 200 seeded offsets and ambients | model | make records, b0e6725 | -6.43 to 7.75 mV | -7.37 to 7.55 mV (ss_hot) | within 15 mV |
-| Calibration time from reset release | extracted core | cal, mismatch, CI on e9d7180 | 1.551 us | 1.552 us (ss_cold) | at most 2 us |
-| Wrong comparator samples, calibration then four 1 uA pulses | extracted core | channel, nominal, CI on e9d7180 | 0 | 0 (every corner) | 0 |
-| Dark margin | extracted core | channel, nominal, CI on e9d7180 | 18.7 mV | 12.5 mV (ff_hot) | at least 2.7 mV |
-| DAC full scale, 63 Iu | schematic | dac, nominal, CI on e9d7180 | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
-| Comparator threshold step with guard high | schematic | comparator, nominal, CI on e9d7180 | 14.7 mV | 12.2 to 18.1 mV | 10 to 20 mV |
-| Comparator offset at the buffer output | schematic | comparator, mismatch at tt, CI on e9d7180 | -0.93 to 1.47 mV | | within 4 mV |
-| Supply power, clock running | extracted core | power, nominal, CI on e9d7180 | 4.10 mW | | at most 8 mW at tt |
+| Calibration time from reset release | drawn blocks extracted | cal, mismatch, CI on 019bccf | 1.551 us | 1.552 us (ss_cold) | at most 2 us |
+| Wrong comparator samples, calibration then four 1 uA pulses | drawn blocks extracted | channel, nominal, CI on 019bccf | 0 | 0 (every corner) | 0 |
+| Dark margin | drawn blocks extracted | channel, nominal, CI on 019bccf | 18.7 mV | 9.4 mV (ff_cold) | at least 2.7 mV |
+| DAC full scale, 63 Iu | schematic | dac, nominal, CI on 019bccf | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
+| Comparator threshold step with guard high | lunet_comparator extracted | comparator, nominal, CI on 019bccf | 14.7 mV | 12.3 to 18.1 mV | 10 to 20 mV |
+| Comparator offset at the buffer output | lunet_comparator extracted | comparator, mismatch at tt, CI on 019bccf | -3.04 to 1.64 mV | | within 4 mV |
+| Comparator offset, 20 seeds apart from CI's | lunet_comparator extracted | make comparator-seeds, 01a8b55 | -2.34 to 1.95 mV, mean -0.16, sigma 1.07 | | within 4 mV |
+| Supply power, clock running | drawn blocks extracted | power, nominal, CI on 019bccf | 4.10 mW | | at most 8 mW at tt |
 | Supply power, clock running | extracted core | power, nominal, e56dee5 | | 4.32 mW (ff_hot) | |
-| Model bandwidth against the transistors | model against extracted core | model, nominal, CI on e9d7180 | 1.80% | 2.47% (ff_hot) | at most 10% |
-| Model transimpedance | model | model, nominal, CI on e9d7180 | 93.67 dBOhm | 91.64 dBOhm (ff_hot) | at least 90 dBOhm (project row) |
+| Model bandwidth against the transistors | model against drawn blocks extracted | model, nominal, CI on 019bccf | 1.18% | 2.05% (ff_hot) | at most 10% |
+| Model transimpedance | model | model, nominal, CI on 019bccf | 93.67 dBOhm | 91.66 dBOhm (ff_hot) | at least 90 dBOhm (project row) |
 | Ambient rise tolerated after calibration | model | make records, b0e6725 | 260 nA | 220 nA (ss_cold, 0 uA) | |
-| Wrong comparator samples, 0.5 uA of ambient drift over 6 us up and down, re-trim on | extracted core | track, nominal, CI on e9d7180 | 0 | 0 (every corner) | 0 |
-| Residual offset after the drift | extracted core | track, nominal, CI on e9d7180 | 3.98, -2.28 mV | -3.84 to 5.42 mV (all corners) | within 15 mV |
+| Wrong comparator samples, 0.5 uA of ambient drift over 6 us up and down, re-trim on | drawn blocks extracted | track, nominal, CI on 019bccf | 0 | 0 (every corner) | 0 |
+| Residual offset after the drift | drawn blocks extracted | track, nominal, CI on 019bccf | 3.98, -2.28 mV | -4.58 to 3.98 mV (all corners) | within 15 mV |
 | Ambient ramp of 1.2 uA followed with no wrong sample | model | make records, 55603d6 | 0.2 uA/us | 0.2 uA/us (every corner) | rated 0.085 uA/us |
-| Logic testbench failures, 2365 cases | RTL in Icarus | logic, CI on e9d7180 | 0, and 2 listed misses | | 0 |
-| Unknown outputs after reset | RTL in Icarus | reset, CI on e9d7180 | 0 | | 0 |
-| Violations after detailed routing | routed, sky130hd | flow, CI on e9d7180 | 0 | | 0 |
-| Setup and hold slack, slow and fast, 5% derate | routed, sky130hd | flow, CI on e9d7180 | | 7.844 ns, 0.090 ns | at least 0 |
+| Logic testbench failures, 2365 cases | RTL in Icarus | logic, CI on 019bccf | 0, and 2 listed misses | | 0 |
+| Unknown outputs after reset | RTL in Icarus | reset, CI on 019bccf | 0 | | 0 |
+| Violations after detailed routing | routed, sky130hd | flow, CI on 019bccf | 0 | | 0 |
+| Setup and hold slack, slow and fast, 5% derate | routed, sky130hd | flow, CI on 019bccf | | 7.844 ns, 0.090 ns | at least 0 |
 
 The noise figure is the output noise from .noise, integrated from 1 kHz to 20 MHz, divided by the
 transimpedance at 100 kHz and by the square root of the band. It is an estimate, because ngspice
@@ -87,8 +89,8 @@ the ten fixed seeds at every corner and both ambient currents.
 The lower plot shows the search after reset release at 0.3 us: `comp` is registered on each rising
 edge, one bit is decided every two clock cycles, and `done` rises 1.55 us after release. The four
 1 uA pulses then read as light on every sample, and the slow ramp at the end finds the threshold,
-about 19 mV above the dark level. Both plots are made by `make plots` (doc/plots.py), on the
-extracted core.
+about 19 mV above the dark level. Both plots, and the track, model and layout plots below, are
+made by `make plots` (doc/plots.py) on commit 019bccf, with the drawn blocks extracted.
 
 ## Calibration
 
@@ -152,18 +154,19 @@ in every second slot, so dark samples are read while the code moves. The ambient
 test B is set. A seventh slot follows in the dark. Errors count the samples that the host reads,
 and the residual is the mean output 150 to 350 ns into the seventh slot.
 
-| Figure (track, nominal, extracted core, CI on e9d7180) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (track, nominal, drawn blocks extracted, CI on 019bccf) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Wrong samples of 24 read, drift +0.5 and -0.5 uA (limit 0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Residual after the drift, mV, +0.5 and -0.5 uA (limit 15) | 3.98, -2.28 | 0.04, 0.85 | 5.42, -2.26 | 2.51, -2.38 | 0.33, -3.84 |
-| Code at `done`, and at the end for +0.5 and -0.5 uA | 46, 48, 43 | 46, 49, 43 | 46, 48, 43 | 46, 48, 43 | 45, 48, 43 |
-| Highest dark output read, mV, +0.5 uA | 10.05 | 6.97 | 5.41 | 7.54 | 5.40 |
-| Threshold step, mV (comparator) | 14.7 | 15.8 | 18.1 | 12.2 | 13.6 |
+| Residual after the drift, mV, +0.5 and -0.5 uA (limit 15) | 3.98, -2.28 | 0.04, 0.85 | -4.58, -2.25 | 2.52, -2.39 | 0.33, -3.85 |
+| Code at `done`, and at the end for +0.5 and -0.5 uA | 46, 48, 43 | 46, 49, 43 | 46, 49, 43 | 45, 48, 43 | 45, 48, 43 |
+| Highest dark output read, mV, +0.5 uA | 3.98 | 6.95 | 2.98 | 7.56 | 5.41 |
+| Threshold step, mV (comparator, lunet_comparator extracted) | 14.7 | 15.8 | 18.1 | 12.3 | 13.6 |
 
-Every read sample was right at every corner and both drifts, and the dark output stayed 4.6 mV or
-more under the threshold step. At tt, ff_cold and ff_hot the highest dark read comes in the
-blocked slot just after the re-trim that was cut short, as design review case T1 expects, and the
-next complete re-trim moves the code up.
+Every read sample was right at every corner and both drifts, and the dark output stayed 4.7 mV or
+more under the threshold step (ff_cold). In the run of e9d7180, with only the core drawn, the
+highest dark read at tt, ff_cold and ff_hot came in the blocked slot just after the re-trim that
+was cut short, as design review case T1 expects, and the next complete re-trim moved the code up.
+The slot of the highest read was not looked up again on 019bccf.
 
 ![Ambient drift with re-trim at tt](track.png)
 
@@ -193,7 +196,7 @@ corner.
 ## Mismatch beyond the CI seeds
 
 `make yield` runs cal at ss_hot and ff_hot, with 0 and 4 uA of ambient, over 40 seeds (10001 to
-10040) apart from the ten that CI runs. It ran outside CI on commit e56dee5 with four cores, in
+10040) apart from the ten that CI runs. It ran outside CI on commit e56dee5 (extracted core) with four cores, in
 34 minutes (124 CPU minutes). Every one of the 160 runs ended within 15 mV, and the calibration
 time lay from 1.5513 to 1.5515 us.
 
@@ -270,23 +273,65 @@ the threshold step at ff_highrc_hot (18.6 mV of at most 20 mV), which follows th
 and the preamplifier tail at sf_cold (0.30 V of at least 0.15 V). The run took 11 minutes with
 four cores (42 CPU minutes) on commit e56dee5.
 
-## Layout of the core
+## Layout
 
-lunet_tia is drawn by `layout/lunet_tia.py` (klayout.db, `make layout`) in 83.3 x 97.2 um. The two
-op-amps are one cell placed twice, mirrored about the vertical axis, each in a p-tap guard ring
-with its PMOS in an n-tap ring. Each input pair is interdigitated in units of two fingers round a
-shared drain, ABBA three times, symmetric about its own centre, with gate contacts at both ends
-of the 20 um fingers. The eight Rf segments of both halves lie in one row, D A B B A B A A B D,
-with a grounded dummy at each end and a p-tap ring round the row, and each Cf sits beside the
-row on its own side. The op-amp outputs (amp_p, amp_n) and the output ends of Rf and Cf (fb_p,
-fb_n) are separate pins, joined in lunet_afe, so the loop bench can open the loop.
+Each drawn block is a short klayout.db script in `layout/` (`make layout`), built from the
+drawing functions of `layout/draw.py`, and is signed off by `signoff run signoff/BLOCK.toml` with
+zero DRC errors in KLayout and Magic, an LVS match and a capacitance-only extraction. Figures are
+from CI on 019bccf and from `signoff extract` on the same commit.
 
-`signoff run signoff/lunet_tia.toml` finds no DRC error in KLayout or Magic, matches 30 devices
-and 11 ports in LVS, and extracts 729 fF of wiring. The extraction holds one transistor per
-finger, 134 in all. In the extraction the summing nodes carry 50 fF of wiring each, the outputs
-fb_p and fb_n 20 fF and vref 53 fF, which replace the former estimates for those nets.
+| Block | Size, um | MOSFETs, of them shorted dummies | Resistors | Wiring | Worst current ratio | Worst supply drop at ss_cold |
+|---|---|---|---|---|---|---|
+| lunet_tia | 86.5 x 97.2 | 150, 16 | 12 | 756 fF | 0.71 | 1.6 mV on vdd, 1.3 mV on vss |
+| lunet_postamp | 59.7 x 53.2 | 41, 12 | 5 | 148 fF | 0.29 | 0.5 mV on vdd, 0.7 mV on vss |
+| lunet_buffer | 53.9 x 36.8 | 33, 8 | 0 | 155 fF | 0.31 | 0.5 mV on vdd, 0.2 mV on vss |
+| lunet_comparator | 78.3 x 54.5 | 79, 12 | 8 | 396 fF | 0.30 | 0.15 mV on vdd, 0.17 mV on vss |
+
+Magic extracts one transistor per finger, and the channel's analog blocks now hold 468 MOSFETs,
+against 353 with only the core drawn. Every matched strip ends in a dummy finger whose gate,
+source and drain sit on the strip's end net, which LVS drops as shorted and the simulation keeps.
+
+- **lunet_tia.** The two op-amps are one cell placed twice, mirrored about the vertical axis, each
+  in a p-tap guard ring with its PMOS in an n-tap ring. Each input pair is interdigitated in
+  units of two fingers round a shared drain, ABBA three times, with gate contacts at both ends of
+  the 20 um fingers. The loads and the output device share one strip, and xn1 and xn2 share the
+  bias strip beside xn0. The eight Rf segments of both halves lie in one row, D A B B A B A A B D,
+  with a grounded dummy at each end, and each Cf sits beside the row on its own side. The op-amp
+  outputs (amp_p, amp_n) and the output ends of Rf and Cf (fb_p, fb_n) are separate pins, joined
+  in lunet_afe, so the loop bench can open the loop.
+- **lunet_postamp.** The input pair is ABBA in four strips, one unit of two 15 um fingers round
+  its drain each, because the split degeneration leaves A and B no shared source. The tail mirror
+  is two rows of 4 um fingers that read the same from either end, so both tails are centred on
+  the axis. The resistor row is D A R B D, with the degeneration R on the axis and each load one
+  16.6 um segment.
+- **lunet_buffer.** Each follower is two 15 um fingers in its own p-well over deep n-well, with a
+  p-tap joined to its source and an n-well ring on vdd, and the second follower is the first
+  mirrored about the axis. The sinks are one strip of two-finger units, PNNPPNNPPN, which is its
+  own mirror image with the outputs exchanged.
+- **lunet_comparator.** The preamplifier pair is an ABBA quad, each quarter two 40 um fingers in
+  its own n-well tied to its device's source. The tail mirror is one strip of 4 um fingers, the
+  loads are split into two segments each in a row D A B B A D, and the degeneration resistors
+  sit side by side. The StrongARM, the latch buffers, the SR latch and the output inverters are
+  one half-cell placed again as its mirror image, so pre, x and lat of the two sides carry the
+  same wiring within 0.5% (35.7 and 35.6 fF, 3.33 and 3.32 fF, 3.84 and 3.83 fF).
+
+Every port is a pin shape with its text on the metal's pin datatype, on met2 or met3, and vdd and
+vss run as met2 rails with pins at several points. No block uses met5, and met4 lies only over
+the MIM capacitors of lunet_tia and within 1.8 um of them.
+
+Supply current returns to the pins on met1 and above, never through li or a tap ring. Rails and
+vias are sized by one rule for 125 C: the 90 C limits of the kit's technology LEF (2.8 mA/um for
+met1 and met2, 6.8 mA/um for met3, 0.36 mA a mcon, 0.29 mA a via1, 0.48 mA a via2) scaled by
+Black's equation with 0.9 eV and a current exponent of 2, a factor of 0.28. The worst current
+ratio of the core is its 0.66 mA tail current at ss_hot in the 1.2 um met2 bus at the strap, and
+the tail strap carries it on eight via2 at each end (0.63). The supply drops are worked by hand
+from the sheet resistances (met1 and met2 0.125 Ohm/sq, met3 0.047 Ohm/sq) and the currents at
+ss_cold, 0.88 mA an op-amp in the core, with the level above landing on one pin of each rail,
+the nearest to the axis for the core.
 
 ![Layout of lunet_tia](lunet_tia.png)
+
+![Layout of lunet_postamp, lunet_buffer and lunet_comparator](signal_path.png)
 
 ## Channel model
 

@@ -284,3 +284,13 @@ runs outside the benches where they say so.
 - **Narrow columns.** draw.py gives each source or drain column 0.26 um of met1, which fails
   met1.5 over the single mcon of a 0.42 um device. The comparator's small devices widen their
   column met1 to 0.29 um in the block's own script.
+- **CPU as the blocks landed.** Single runs at tt took 21.2 CPU seconds of ngspice for cal (4 uA)
+  and 60.2 for channel before the core's dummies and the buffer were drawn, then 30.9, 85.1 and
+  93.6 for cal, channel and track with both, three side by side, and with all four blocks drawn
+  24.4, 109.1 and 114.3 beside five other runs. The post-amplifier and the comparator landed
+  together, so no run measured them apart. The same cal deck gave 21.2 and 28.6 s on two runs of the same netlist
+  as the machine's load changed, so these figures carry about 20% of noise. In CI on 01a8b55, with
+  eight runs side by side, channel at ff_cold took 175.9 s of its 180 s cap, and the deck was
+  shortened from 7.9 to 7.4 us by starting the pulses 0.5 us earlier, which keeps every pulse and
+  the ramp and gave the same errors and dark margins at tt and ff_cold (18.72 and 9.42 mV).
+
