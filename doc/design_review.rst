@@ -96,7 +96,7 @@ each block, both made in the same way.
        CPU seconds, a channel run of 150.0 and a track run of 154.2. On commit 55603d6, with the
        drift record and two scratch runs beside it for seven minutes, it took 2018 s (59.8, 172.2
        and 181.6), and on commit 8e35da9 1651 s (51.7, 147.9 and 192.1 for the longer track deck
-       of that commit). Since commit 01a8b55 the stage reads the CPU time that every deck prints
+       of that commit). Since commit 72207c6 the stage reads the CPU time that every deck prints
        in the sign-off's own runs. On commit 019bccf, with four blocks drawn, ``make test`` took
        884 s, and the largest runs took 42.8 s (cal), 147.4 s (channel) and 135.0 s (track), with
        eight runs side by side.

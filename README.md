@@ -80,11 +80,12 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 its devices are silent in transient. The residual offset includes the comparator's offset. The
 two listed misses of the logic bench are cases of a comparator one clock edge late on a 20 MHz
 channel, which end one code off the settled reference with the residual inside its bound
-(design notes, section Calibration logic). The dark margin at ff_cold fell from 16.5 to 9.4 mV
-when the blocks were drawn, because the nominal calibration there now ends one code higher, and
-the residual moves by up to a step of 6.9 mV with such a change.
+(design notes, section Calibration logic). The dark margin at ff_cold fell from 16.5 mV (CI on
+e9d7180) to 9.4 mV when the blocks were drawn, with the dark level at 3.5 mV after calibration. A
+small change of offset can move a calibration's residual by up to a step, 6.9 mV at ff_cold, and
+the cause was not traced further.
 
-Over 20 seeds apart from CI's ten (`make comparator-seeds`, outside CI, commit 01a8b55), the drawn
+Over 20 seeds apart from CI's ten (`make comparator-seeds`, outside CI, commit 28e4bbf), the drawn
 comparator's offset has a mean of -0.16 mV and a sigma of 1.07 mV, so the mean and three sigma
 reach 3.35 mV against the 4 mV row.
 

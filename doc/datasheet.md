@@ -59,7 +59,7 @@ high after `done` except while a re-trim test runs.
 | DAC full scale, 63 Iu | schematic | dac, nominal, CI on 019bccf | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
 | Comparator threshold step with guard high | lunet_comparator extracted | comparator, nominal, CI on 019bccf | 14.7 mV | 12.3 to 18.1 mV | 10 to 20 mV |
 | Comparator offset at the buffer output | lunet_comparator extracted | comparator, mismatch at tt, CI on 019bccf | -3.04 to 1.64 mV | | within 4 mV |
-| Comparator offset, 20 seeds apart from CI's | lunet_comparator extracted | make comparator-seeds, 01a8b55 | -2.34 to 1.95 mV, mean -0.16, sigma 1.07 | | within 4 mV |
+| Comparator offset, 20 seeds apart from CI's | lunet_comparator extracted | make comparator-seeds, 28e4bbf | -2.34 to 1.95 mV, mean -0.16, sigma 1.07 | | within 4 mV |
 | Supply power, clock running | drawn blocks extracted | power, nominal, CI on 019bccf | 4.10 mW | | at most 8 mW at tt |
 | Supply power, clock running | extracted core | power, nominal, e56dee5 | | 4.32 mW (ff_hot) | |
 | Model bandwidth against the transistors | model against drawn blocks extracted | model, nominal, CI on 019bccf | 1.18% | 2.05% (ff_hot) | at most 10% |
