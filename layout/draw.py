@@ -105,12 +105,14 @@ def transistors(cell, x0, y0, model, width, length, columns, gates, dummies=0):
     if model.endswith("lvt"):
         rect(cell, "lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, top + 0.18)
 
+    # a strip under 0.47 um holds one mcon a column, which met1 must then enclose by 0.06 across
     centres = [x0 + 0.145 + index * pitch for index in range(len(columns))]
+    metal = 0.145 if width < 0.47 else 0.13
     for x in centres:
         cuts(cell, "licon", x - 0.085, y0 + 0.12, x + 0.085, top - 0.12)
         rect(cell, "li", x - 0.085, y0 + 0.04, x + 0.085, top - 0.04)
         cuts(cell, "mcon", x - 0.085, y0 + 0.15, x + 0.085, top - 0.15)
-        rect(cell, "met1", x - 0.13, y0 + 0.09, x + 0.13, top - 0.09)
+        rect(cell, "met1", x - metal, y0 + 0.09, x + metal, top - 0.09)
 
     reach = {}
     for fingers, side, _, row in gates:

@@ -2,7 +2,7 @@ import sys
 
 import klayout.db as db
 
-from draw import HEAD, cuts, gate_bar, pin, rect, resistor, resistor_implants, ring, stack, tap, transistors
+from draw import HEAD, bus, cuts, gate_bar, pin, rect, resistor, resistor_implants, ring, stack, tap, transistors
 
 # PREAMPLIFIER PAIR
 # Quarters A B B A, each in its own n-well on its device's source
@@ -81,17 +81,6 @@ LEFT, RIGHT = 0.0, 78.0
 TOP = VDD_RAIL[1] + 1.0
 
 
-def via1_column(cell, x, y1, y2):
-    cuts(cell, "via1", x - 0.075, y1, x + 0.075, y2, 0.085)
-
-
-def strip_bus(cell, centres, columns, net, y1, x1, x2):
-    rect(cell, "met2", x1, y1, x2, y1 + 0.6)
-    for x, name in zip(centres, columns):
-        if name == net:
-            via1_column(cell, x, y1, y1 + 0.6)
-
-
 # PREAMPLIFIER
 
 def quarter(cell, x0, kind):
@@ -127,10 +116,7 @@ def preamplifier(cell):
     start = centres[0] - 0.4
     for net, (y1, y2) in (("pre_p", PRE_P), ("pre_n", PRE_N), ("src_p", SRC_P), ("src_n", SRC_N)):
         end = {"src_p": STEP_X + 0.5, "src_n": DEG_X[1] + 0.5}.get(net, TRANSFER + 0.25)
-        rect(cell, "met2", start, y1, end, y2)
-        for x, name in zip(centres, columns):
-            if name == net:
-                via1_column(cell, x, y1, y2)
+        bus(cell, centres, columns, net, y1, y2, start, end)
     for net, (y1, y2) in (("in_p", IN_P), ("in_n", IN_N)):
         rect(cell, "met2", LEFT + 0.8, y1, centres[-1] + 0.6, y2)
         pin(cell, "met2", net, LEFT + 0.8, y1, LEFT + 1.8, y2)
@@ -157,7 +143,7 @@ def tail_mirror(cell):
     # drains
     for net, offset in TAIL_BUSES.items():
         end = RISERS[net] + 0.45 if net in RISERS else STEP_X + 0.92
-        strip_bus(cell, centres, columns, net, TAIL_Y + offset, centres[0] - 0.3, end)
+        bus(cell, centres, columns, net, TAIL_Y + offset, TAIL_Y + offset + 0.6, centres[0] - 0.3, end)
 
     # diode
     start, end, low, high = gate_bar(centres, 1.0, fingers, TAIL_Y, 4.0, -1)
@@ -215,19 +201,18 @@ def poly_contact(cell, x, y):
     rect(cell, "met1", x - 0.145, y - 0.175, x + 0.145, y + 0.175)
 
 
-def small_stack(cell, x, y):
-    """met1 to met3 on a 0.3 um footprint."""
-    rect(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    rect(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    rect(cell, "met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-    rect(cell, "met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-
-
 def via1_pad(cell, x, y):
     rect(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     rect(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
     rect(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def small_stack(cell, x, y):
+    """met1 to met3 on a 0.3 um footprint."""
+    via1_pad(cell, x, y)
+    rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    rect(cell, "met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
 
 def gate_line(cell, x0, y1, y2, contact, y):
@@ -237,13 +222,6 @@ def gate_line(cell, x0, y1, y2, contact, y):
     poly_contact(cell, contact, y)
 
 
-def narrow(cell, x0, y0, width, count):
-    """Wider met1 round the single mcon of a column narrower than 0.5 um."""
-    for index in range(count):
-        x = x0 + 0.145 + index * 0.44
-        rect(cell, "met1", x - 0.145, y0 + 0.09, x + 0.145, y0 + width - 0.09)
-
-
 def inverter(cell, x0, wp, wn, contact, p_y=None, n_top=None, rails=None):
     """PMOS below NMOS on one poly line, contacted over the source side; the drains meet on met1."""
     p_y = LOGIC_P if p_y is None else p_y
@@ -251,8 +229,6 @@ def inverter(cell, x0, wp, wn, contact, p_y=None, n_top=None, rails=None):
     vdd, vss = rails or (LATCH_VDD, LATCH_VSS)
     transistors(cell, x0, p_y, "pfet", wp, 0.15, ["vdd", "out"], [])
     transistors(cell, x0, n_top - wn, "nfet", wn, 0.15, ["vss", "out"], [])
-    if wn < 0.5:
-        narrow(cell, x0, n_top - wn, wn, 2)
     gate_line(cell, x0 + 0.29, p_y + wp, n_top - wn, x0 + 0.145, contact)
     out = x0 + 0.585
     rect(cell, "met1", out - 0.13, p_y + wp - 0.1, out + 0.13, n_top - wn + 0.1)
@@ -299,7 +275,6 @@ def half(layout):
 
     transistors(cell, -4.6, LOGIC_P, "pfet", 1.68, 0.15, ["vdd", "q_m", "q"], [])
     transistors(cell, -4.6, LOGIC_N - 0.42, "nfet", 0.42, 0.15, ["vss", "q", "vss"], [])
-    narrow(cell, -4.6, LOGIC_N - 0.42, 0.42, 3)
     gate_line(cell, -4.31, LOGIC_P + 1.68, LOGIC_N - 0.42, -4.455, 27.0)
     gate_line(cell, -3.87, LOGIC_P + 1.68, LOGIC_N - 0.42, -3.125, 28.3)
     rect(cell, "met1", -4.145, 27.47, -3.885, LOGIC_N - 0.3)
@@ -329,7 +304,7 @@ def strongarm(cell, layout):
     columns = ["tail", "x_p", "tail", "x_n", "tail"]
     gates = [([0, 1], -1, True, 0), ([2, 3], -1, True, 0)]
     centres = transistors(cell, AXIS - 2.725, STRIP_Y, "nfet_lvt", 8.0, 1.0, columns, gates, dummies=-1)
-    strip_bus(cell, centres, columns, "tail", STRIP_Y + 0.5, centres[0] - 0.3, centres[-1] + 0.3)
+    bus(cell, centres, columns, "tail", STRIP_Y + 0.5, STRIP_Y + 1.1, centres[0] - 0.3, centres[-1] + 0.3)
 
     # Inputs from the pre buses. These climb to met3 at the transfer column, so that the met2 drops of
     # the tail switch can pass under them.

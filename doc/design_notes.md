@@ -281,9 +281,25 @@ runs outside the benches where they say so.
   at ss_hot (scratch copy of the extraction with that area zeroed). Which dummy takes the area
   follows Magic's device order, so the layout cannot steer it, and the extraction is simulated
   as Magic writes it.
-- **Narrow columns.** draw.py gives each source or drain column 0.26 um of met1, which fails
-  met1.5 over the single mcon of a 0.42 um device. The comparator's small devices widen their
-  column met1 to 0.29 um in the block's own script.
+- **Narrow columns.** draw.py gave each source or drain column 0.26 um of met1, which fails
+  met1.5 over the single mcon of a 0.42 um device. The comparator first widened those columns in
+  its own script. draw.py now draws 0.29 um of met1 on every column of a strip under 0.47 um,
+  which gave the same geometry in all four blocks.
+- **Gates shorter than a contact.** The core's strip function put a 0.17 um licon on the middle
+  of each gate, which on a 0.15 um gate left it outside the poly, li and met1 (licon.8, li.5,
+  met1.4 and met1.5 in Magic on a scratch strip). Poly, li and met1 now reach 0.05, 0.08 and
+  0.06 um round each contact of a narrow gate, which changes nothing on gates of 0.35 um and
+  more.
+- **Post-amplifier outputs.** The out_n strap first started at the height of the out_p bus and
+  left one drain open in LVS, so each strap now starts on its own bus. out_p then carried 14.2 fF
+  of wiring against 12.6 fF on out_n, and the out_n bus now spans all four pair strips, which
+  gives 14.9 and 15.4 fF.
+- **Comparator rule checks.** The first drawing failed via.1a and via.2 where the load heads'
+  own via1 overlapped the rail's row, via.4a and m3.2 at the pre buses, nsdm.1 and psdm.1
+  between the latch rows, m3.4 at the small met1 to met3 stacks, rpm.3 between the n-tap under
+  the vdd rail and the degeneration resistors, and via.5a at the step switch. Each was mended in
+  place (heads joined to the rail on met1, buses moved 0.3 um apart, implants bridged or rows
+  moved 0.1 um, a 0.33 um met3 pad, the tap moved 0.3 um, one centred via).
 - **CPU as the blocks landed.** Single runs at tt took 21.2 CPU seconds of ngspice for cal (4 uA)
   and 60.2 for channel before the core's dummies and the buffer were drawn, then 30.9, 85.1 and
   93.6 for cal, channel and track with both, three side by side, and with all four blocks drawn
