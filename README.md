@@ -141,6 +141,10 @@ the design are known and left as they are:
   a third of the devices) must come with another saving in the channel and track decks.
 - The calibration logic fills 79% of its 50 x 50 um core after the re-trim, and routes without
   violations.
+- The post-amplifier's loads are mirrored about the degeneration on the axis (D A R B D), not
+  interleaved. Split into series segments, each load gains about 255 Ohm of end resistance a
+  segment, which took the gain from 3.50 to 3.73 at tt, so interleaving them needs shorter
+  segments in the schematic too, and the planted load fault made again.
 - lunet_dac, lunet_bias and the top level are schematics, so the channel simulates estimated wire
   loads between blocks, and the LEF of the macro (design review V2) and the cases T3 and T4 wait
   for them.
