@@ -104,6 +104,13 @@ process. In that run, with eight runs side by side, the largest were 42.8 s for 
 180 a deck), and 39.1 s for the comparator bench. In the CI run of commit 01a8b55, before the
 channel deck was shortened from 7.9 to 7.4 us, channel at ff_cold took 175.9 s.
 
+The last `.ci/run`, on a clean clone of a116d30 (the same netlists and benches as 019bccf, with
+the drawing functions tidied and the notes added), passed in the same way with the same figures,
+in 959 s. There one cal run took 61.3 CPU seconds, over the 60 s cap, against a median of 39.0 s
+over its 100 runs, and channel and track took 145.8 and 155.8 s at most. The channel's analog
+blocks hold 468 MOSFETs, and this cal deck ran 33.3 s at the median in the run of 019bccf, so
+the excess is load on the machine rather than the netlist.
+
 `signoff run signoff/lunet.toml` prints the channel rows as met "on the schematic", because each
 bench still holds schematic blocks. Its note lists the blocks that it simulated from SPICE, which
 are now lunet_bias, lunet_dac and the kit's buffer cells. Runs outside CI, with their commands and
@@ -135,10 +142,11 @@ the design are known and left as they are:
   ambient step of more than about 220 nA, or faster drift, reads wrong until the re-trims catch
   up or a reset runs a new calibration. `track` at x is a fault of the host: the simulated RTL
   gives no unknown output, but a gate netlist may.
-- The channel deck is the nearest to its CPU cap, 147.4 s of 180 at ff_cold in CI's run, and the
-  channel's analog blocks now hold 468 MOSFETs. CPU seconds of the same deck vary by
-  about 20% from run to run on this machine with the load beside them, so drawing the DAC (about
-  a third of the devices) must come with another saving in the channel and track decks.
+- The cal deck is at its CPU cap: one run of 100 took 61.3 s in CI's run of a116d30 (cap 60, median
+  39.0 s), and channel took 147.4 s of 180 at ff_cold in the run of 019bccf. The channel's analog
+  blocks now hold 468 MOSFETs, and CPU seconds of the same deck vary by 20 to 40% from run to
+  run on this machine with the load beside it, so drawing the DAC (about a third of the devices)
+  must come with a saving in the cal, channel and track decks.
 - The calibration logic fills 79% of its 50 x 50 um core after the re-trim, and routes without
   violations.
 - The post-amplifier's loads are mirrored about the degeneration on the axis (D A R B D), not
