@@ -109,7 +109,7 @@ the drawing functions tidied and the notes added), passed in the same way with t
 in 959 s. There one cal run took 61.3 CPU seconds, over the 60 s cap, against a median of 39.0 s
 over its 100 runs, and channel and track took 145.8 and 155.8 s at most. The channel's analog
 blocks hold 468 MOSFETs, and this cal deck ran 33.3 s at the median in the run of 019bccf, so
-the excess is load on the machine rather than the netlist.
+the difference between the two runs comes from the machine, not the netlist.
 
 `signoff run signoff/lunet.toml` prints the channel rows as met "on the schematic", because each
 bench still holds schematic blocks. Its note lists the blocks that it simulated from SPICE, which
