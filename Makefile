@@ -1,6 +1,8 @@
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSED = $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossed/lunet_crossed.toml | paste -sd, -)
 PYTHON_EXE ?= /opt/eda/bin/python3
+# parallel runs of the targets outside CI
+JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup setup-plots logic layout model sim test unit signoff cputime review range crossed yield comparator-seeds pdcap records plots clean
@@ -89,26 +91,26 @@ range: logic layout
 # Block benches and the short channel benches once at each crossing, then calibration at both ambients.
 crossed: logic layout
 	signoff sim crossed/lunet_crossed.toml bias opamp tia postamp buffer comparator dac ac loop noise \
-	  --corner $(CROSSED) --samples 0 -j 4 --out build/crossed/blocks
-	signoff sim crossed/lunet_crossed.toml cal --corner $(CROSSED) --samples 0 --at iamb=0,4e-6 -j 4 \
+	  --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed/blocks
+	signoff sim crossed/lunet_crossed.toml cal --corner $(CROSSED) --samples 0 --at iamb=0,4e-6 -j $(JOBS) \
 	  --out build/crossed/cal
 
 # MISMATCH BEYOND THE CI SEEDS
 # Seed 1 draws samples 10001 to 10040, apart from the ten that CI runs.
 yield: logic layout
-	signoff sim signoff/lunet.toml cal --corner ss_hot,ff_hot --at iamb=0,4e-6 --samples 40 --seed 1 -j 4 \
+	signoff sim signoff/lunet.toml cal --corner ss_hot,ff_hot --at iamb=0,4e-6 --samples 40 --seed 1 -j $(JOBS) \
 	  --out build/yield
 
 # COMPARATOR OFFSET BEYOND THE CI SEEDS
 # Seed 1 draws samples 10001 to 10020 of the drawn comparator, apart from the ten that CI runs.
 comparator-seeds: logic layout
-	signoff sim signoff/lunet_comparator.toml comparator --corner tt --samples 20 --seed 1 -j 4 \
+	signoff sim signoff/lunet_comparator.toml comparator --corner tt --samples 20 --seed 1 -j $(JOBS) \
 	  --out build/comparator_seeds
 
 # PHOTODIODE CAPACITANCE FOR STABILITY
 pdcap: layout
 	signoff sim signoff/lunet.toml tia --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
-	  --at cpd=0,0.05p,0.1p,0.2p,0.3p,0.5p,1p,2p,5p,10p -j 4 --out build/pdcap
+	  --at cpd=0,0.05p,0.1p,0.2p,0.3p,0.5p,1p,2p,5p,10p -j $(JOBS) --out build/pdcap
 
 # MODEL RECORDS
 # Pulse trains, ambient steps, calibration over seeded offsets and drift with re-trim on the Verilog-A model, at every corner.

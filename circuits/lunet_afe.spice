@@ -14,8 +14,8 @@ xdac pd sum_n code5 code4 code3 code2 code1 code0 round ib_dac vdd vss lunet_dac
 xdummy sum_n vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF, matches the photodiode
 
 * ESTIMATED WIRE LOADS
-* The extracted core holds its own share of the summing nodes, its outputs and vref
-* (50, 20 and 53 fF). What is left here is the run between blocks.
+* Each block's extraction holds the wiring inside it. What is left here is the run between
+* blocks, until the top level is drawn.
 cw_sum_p pd vss 20f  ; core to the DAC and the photodiode pad
 cw_sum_n sum_n vss 20f  ; core to the DAC and the dummy capacitor
 cw_tia_p fb_p vss 10f  ; core to the post-amplifier

@@ -144,24 +144,24 @@ def core_layout():
     save_layout(os.path.join(ROOT, "build", "gds", "lunet_tia.gds"), "lunet_tia.png", 560, 660)
 
 
-def signal_path_layout():
-    """The post-amplifier, buffer and comparator side by side, 10 um apart."""
+def row_layout(names, picture, width, height):
+    """Drawn blocks side by side, 10 um apart."""
     import klayout.db as db
 
     layout = db.Layout()
     tops = []
-    for name in ("lunet_postamp", "lunet_buffer", "lunet_comparator"):
+    for name in names:
         layout.read(os.path.join(ROOT, "build", "gds", f"{name}.gds"))
         tops.append(layout.cell(name))
-    row = layout.create_cell("signal_path")
+    row = layout.create_cell("row")
     x = 0.0
     for cell in tops:
         box = cell.dbbox()
         row.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
         x += box.width() + 10.0
-    path = os.path.join(ROOT, "build", "gds", "signal_path.gds")
+    path = os.path.join(ROOT, "build", "gds", picture.replace(".png", ".gds"))
     layout.write(path)
-    save_layout(path, "signal_path.png", 760, 300)
+    save_layout(path, picture, width, height)
 
 
 if __name__ == "__main__":
@@ -170,4 +170,5 @@ if __name__ == "__main__":
     track()
     model_agreement()
     core_layout()
-    signal_path_layout()
+    row_layout(("lunet_postamp", "lunet_buffer", "lunet_comparator"), "signal_path.png", 760, 300)
+    row_layout(("lunet_dac", "lunet_bias"), "calibration_blocks.png", 760, 420)

@@ -192,7 +192,7 @@ def resistor(cell, xc, y0, length, width=1.41, implants=True):
     rect(cell, "poly", xc - half, y0, xc + half, y1)
     rect(cell, "polyres", xc - half, y0 + HEAD, xc + half, y1 - HEAD)
     for low, high, slot in ((y0, y0 + HEAD + 0.08, y0 + 0.08), (y1 - HEAD - 0.08, y1, y1 - HEAD)):
-        for offset in (-0.355, 0.355):
+        for offset in ((-0.355, 0.355) if width > 1 else (0.0,)):  # 1.41 um takes two slots, 0.35 um one
             rect(cell, "licon", xc + offset - 0.095, slot, xc + offset + 0.095, slot + 2.0)
         rect(cell, "li", xc - half, low, xc + half, high)
         cuts(cell, "mcon", xc - half, low, xc + half, high, 0.11)
