@@ -17,10 +17,10 @@ set num_threads=1
 save v(vdd) v(outp) v(outn) v(clk) v(rst_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 * KLU and a 20 ns step limit in place of the 0.5 ns print step cut the CPU time
 * of the extracted core by half, with the same figures to four digits. A charge
-* tolerance of 0.1 fC in place of 0.01 fC halves it again, because the femtofarad
-* nodes of the extractions no longer set the time step, and moves no figure by more
-* than 0.001 mV. The run ends 50 ns after the residual window.
-option klu chgtol=1e-13
+* tolerance of 30 fC in place of 10 fC saves about a fifth more with the residual
+* within 0.001 mV. At 100 fC a marginal comparator decision at fs_hot went the other
+* way, so the tolerance goes no higher. The run ends 50 ns after the residual window.
+option klu chgtol=3e-14
 tran 0.5n 2.25u 0 20n
 
 * CALIBRATION TIME

@@ -25,9 +25,9 @@ vlight light pd 0
 .control
 set num_threads=1
 save v(outp) v(outn) v(clk) v(comp) v(done) i(vlight)
-* KLU, a 20 ns step limit and a 0.1 fC charge tolerance, as in the cal bench, where
+* KLU, a 20 ns step limit and a 30 fC charge tolerance, as in the cal bench, where
 * the 0.5 ns print step alone would limit the step.
-option klu chgtol=1e-13
+option klu chgtol=3e-14
 tran 0.5n 7.4u 0 20n
 let vdiff = v(outp) - v(outn)
 let light = i(vlight)

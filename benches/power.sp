@@ -13,9 +13,9 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 save i(vdd) v(vdd)
-* KLU, a 20 ns step limit and a 0.1 fC charge tolerance, as in the cal bench, where
+* KLU, a 20 ns step limit and a 30 fC charge tolerance, as in the cal bench, where
 * the 0.5 ns print step alone would limit the step.
-option klu chgtol=1e-13
+option klu chgtol=3e-14
 tran 0.5n 2.2u 0 20n
 * Two clock periods after calibration, so the latch and the logic buffers count.
 meas tran supply avg i(vdd) from=2.0u to=2.2u

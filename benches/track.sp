@@ -39,9 +39,9 @@ rtrack track_source track 1k
 .control
 set num_threads=1
 save v(outp) v(outn) v(clk) v(comp) v(done) v(track) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vlight)
-* KLU, a 20 ns step limit and a 0.1 fC charge tolerance, as in the cal bench, where
+* KLU, a 20 ns step limit and a 30 fC charge tolerance, as in the cal bench, where
 * the 0.5 ns print step alone would limit the step.
-option klu chgtol=1e-13
+option klu chgtol=3e-14
 tran 0.5n 8.35u 0 20n
 let vdiff = v(outp) - v(outn)
 let light = i(vlight)

@@ -310,3 +310,55 @@ runs outside the benches where they say so.
   shortened from 7.9 to 7.4 us by starting the pulses 0.5 us earlier, which keeps every pulse and
   the ramp and gave the same errors and dark margins at tt and ff_cold (18.72 and 9.42 mV).
 
+
+## Drawing the DAC and the bias block
+
+- **DAC noise from wiring.** The first extraction of lunet_dac gave 0.727 pA/rtHz at tt against
+  0.571 on the schematic, with about 100 fF on every source node. Every row of the unit array
+  carried all 16 source and tail tracks across its whole width, and capacitance on a source node
+  shunts that group's degeneration above its pole. Tracks now run only over the rows that hold
+  their units, spread over eight slots, the row pitch went from 7.6 to 5.2 um, the tracks below
+  the resistor row from 0.6 to 1.0 um pitch, the large groups moved to the row's centre and the
+  steering column beside the array. Source nodes now carry 13 to 66 fF, and the DAC gives 0.648
+  pA/rtHz at tt and 0.758 at ff_hot (`dac`), still over the 0.7 of the noise budget at ss_hot
+  and ff_hot. A scratch copy of the extraction at ff_hot gave 0.661 with no wiring capacitance,
+  0.719 with that of the source nodes alone and 0.726 with that of the tail nodes alone. The
+  channel's noise row holds, 2.39 pA/rtHz at ff_hot (`noise`).
+- **Half cell in LVS.** The half cell was first drawn at the unit's 1.68 um, and LVS refused it.
+  It is 0.84 um wide on the gate side of its slot, so its surroundings stay those of a unit.
+- **DAC rule checks.** The first drawing failed npc.2 between the gate contacts of the switches
+  and cascodes (the islands moved from 1.25 to 1.35 um apart), capm.2b and capm.11 at the tail5
+  trunk and the top plate's via stack (the MIM moved 0.9 um west and its top plate leaves on a
+  met4 stub to a stack 1.4 um beyond capm), Magic's capm.8 where a via2 sat under capm (it moved
+  to a met3 tab below the plate), via and metal enclosure rules at the ends of narrow lines
+  (lines extended by 0.1 to 0.3 um), m2.2 between the tail tracks and a switch gate line, and
+  via2.1a_b where xrbias had its own via2 on the bias trunk (it shares the gate bar's).
+- **Tail stacks across tracks.** With the steering beside the array, the via stacks of the tail
+  wires shorted the row tracks that pass under the trunks. Each tail wire now leaves its trunk in
+  the gap between two rows of tracks.
+- **Bias block rule checks.** The met3 under the vref capacitor's top-plate via3 sat 1.3 um
+  beyond capm, where Magic wants 1.34 um (it is 1.45 um now). The met3 output straps ended flush
+  with their 0.32 um buses and left 0.06 um round the via2 (they run 0.1 um past now), and the
+  diode link of xn3 passed 0.015 um from the source column (it crosses at the gate bar now).
+- **Bias mirror fingers.** xn0, xn1 and xn2 share source columns on one strip, which forces two
+  fingers on each, so the schematic gives them nf=2. The PMOS mirror keeps its 1.715 um fingers,
+  seven to each 10 uA output and two to ib_dac, because a DAC current from a device of another
+  finger width moved Iu by 10% over the corners (section lunet_dac). It extracts as 61 MOSFETs
+  against 11 devices in the schematic.
+- **CPU with every block drawn.** With eight cal runs at tt side by side, the schematic DAC and
+  bias gave 40.4 to 46.1 CPU seconds, the extracted DAC alone 48.0 to 54.1, the extracted bias
+  alone 43.7 to 50.3 and both 57.3 to 61.0. The channel went from 472 to 569 MOSFETs, 54 of the
+  97 new ones shorted dummies. `rusage` showed 75% of the time in device evaluation over 13,567
+  iterations and 3,252 time points, 840 of them rejected. Raising ngspice's charge tolerance
+  (chgtol) from 10 to 100 fC halved the iterations and the CPU time of cal, channel and track,
+  with the same figures at tt, ss_cold and ff_hot. In `make crossed` at fs_hot, though, the
+  search ended at codes 32 and 55 in place of 31 and 54, with -6.25 and -7.45 mV in place of
+  2.09 and 0.92 mV. The MSB trial there puts -1.96 mV on the comparator, whose threshold is
+  -0.37 mV, and the output at the decision differed by 10 uV between the two runs, so the
+  looser tolerance had moved the comparator's regeneration, not the signal. Those crossed and
+  yield runs were discarded. At 20, 30 and 50 fC the fs_hot decisions came out as at 10 fC, and
+  at 30 fC eight runs side by side at ss_hot took 40.8 to 43.8 s against 49.6 to 58.7 s with the
+  residual within 0.001 mV, so the cal, channel, track and power decks run at 30 fC. Device
+  bypass gave a larger saving but moved the threshold step of cal by 0.23 mV at tt and the
+  comparator's hysteresis by 0.1 mV at ss_hot, and gear integration and 30 iterations a step
+  were slower.
