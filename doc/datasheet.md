@@ -56,7 +56,15 @@ high after `done` except while a re-trim test runs.
 | Calibration time from reset release | drawn blocks extracted | cal, mismatch, CI on 019bccf | 1.551 us | 1.552 us (ss_cold) | at most 2 us |
 | Wrong comparator samples, calibration then four 1 uA pulses | drawn blocks extracted | channel, nominal, CI on 019bccf | 0 | 0 (every corner) | 0 |
 | Dark margin | drawn blocks extracted | channel, nominal, CI on 019bccf | 18.7 mV | 9.4 mV (ff_cold) | at least 2.7 mV |
-| DAC full scale, 63 Iu | schematic | dac, nominal, CI on 019bccf | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
+| DAC full scale, 63 Iu | lunet_dac extracted | dac, nominal, @CI@ | @FS_TT@ uA | @FS_WORST@ uA (ss_cold) | at least 5.19 uA |
+| DAC full scale, ten seeds at tt | lunet_dac extracted | dac, mismatch, 9d9f597 | 5.17 to 5.70 uA | | |
+| DAC step error, worst of the major carries | lunet_dac extracted | dac, nominal, @CI@ | @SE_TT@ LSB | @SE_WORST@ LSB (ff_hot) | |
+| DAC step error, ten seeds at tt | lunet_dac extracted | dac, mismatch, 9d9f597 | 0.03 to 0.25 LSB | | |
+| DAC capacitance on sig, all groups on or off | lunet_dac extracted | dac, nominal, @CI@ | @CIN_TT@ fF | @CIN_WORST@ fF (ff_hot) | |
+| DAC noise at code 31, sig less dum, 1 kHz to 20 MHz | lunet_dac extracted | dac, nominal, @CI@ | @DN_TT@ pA/rtHz | @DN_WORST@ pA/rtHz (ff_hot) | |
+| Bias output currents, 10 uA nominal | lunet_bias extracted | bias, nominal, @CI@ | @B_TT@ uA | @B_WORST@ uA (ss_cold) | within 10% |
+| Bias current into the DAC, 2.86 uA nominal | lunet_bias extracted | bias, nominal, @CI@ | @BD_TT@ uA | @BD_WORST@ uA (ss_cold) | within 10% |
+| vref | lunet_bias extracted | bias, nominal, @CI@ | @VR_TT@ V | @VR_RANGE@ V | 0.80 to 1.10 V |
 | Comparator threshold step with guard high | lunet_comparator extracted | comparator, nominal, CI on 019bccf | 14.7 mV | 12.3 to 18.1 mV | 10 to 20 mV |
 | Comparator offset at the buffer output | lunet_comparator extracted | comparator, mismatch at tt, CI on 019bccf | -3.04 to 1.64 mV | | within 4 mV |
 | Comparator offset, 20 seeds apart from CI's | lunet_comparator extracted | make comparator-seeds, 28e4bbf | -2.34 to 1.95 mV, mean -0.16, sigma 1.07 | | within 4 mV |
@@ -196,20 +204,21 @@ corner.
 ## Mismatch beyond the CI seeds
 
 `make yield` runs cal at ss_hot and ff_hot, with 0 and 4 uA of ambient, over 40 seeds (10001 to
-10040) apart from the ten that CI runs. It ran outside CI on commit e56dee5 (extracted core) with four cores, in
-34 minutes (124 CPU minutes). Every one of the 160 runs ended within 15 mV, and the calibration
-time lay from 1.5513 to 1.5515 us.
+10040) apart from the ten that CI runs, with every analog block extracted. It ran outside CI as
+`make yield JOBS=5` on commit 9d9f597, in 20.2 minutes on five cores beside `make crossed` on
+three more (95 CPU minutes, 35.8 s a run at the median and 54.0 s at most). Every one of the 160
+runs ended within 15 mV, and the calibration time lay from 1.5512 to 1.5514 us.
 
 | Corner | Ambient | Residual offset, mV | Mean, mV | Sigma, mV | Within 15 mV | Final codes |
 |---|---|---|---|---|---|---|
-| ss_hot | 0 uA | -6.55 to 9.51 | 0.01 | 3.50 | 40 of 40 | 30 to 33 |
-| ss_hot | 4 uA | -7.05 to 6.00 | 0.49 | 3.67 | 40 of 40 | 53 to 57 |
-| ff_hot | 0 uA | -5.41 to 7.54 | -0.11 | 2.63 | 40 of 40 | 29 to 34 |
-| ff_hot | 4 uA | -5.85 to 4.26 | -0.21 | 2.22 | 40 of 40 | 52 to 57 |
+| ss_hot | 0 uA | -9.60 to 5.39 | 0.32 | 3.70 | 40 of 40 | 29 to 33 |
+| ss_hot | 4 uA | -6.75 to 4.51 | -0.28 | 3.12 | 40 of 40 | 52 to 56 |
+| ff_hot | 0 uA | -6.24 to 4.34 | -0.33 | 2.62 | 40 of 40 | 29 to 33 |
+| ff_hot | 4 uA | -7.20 to 4.63 | -1.62 | 2.25 | 40 of 40 | 51 to 56 |
 
-The worst run, 9.51 mV at ss_hot and 0 uA (seed 10033), is half a step of 9.3 to 10.7 mV plus the
-comparator's offset. The spread is wider than over CI's ten seeds, as expected from four times
-the samples, and about four sigma from the limit.
+The worst run was -9.60 mV at ss_hot and 0 uA (seed 10010, code 32). The sigma over 40 seeds is
+2.3 to 3.7 mV, and the limit lies four sigma from the mean at ss_hot and 0 uA. A first run on e2284e0, with a looser
+charge tolerance in the cal deck, was discarded (design notes).
 
 ## Stability against photodiode capacitance
 
@@ -240,8 +249,8 @@ The 50 degrees of the specification hold at every corner from 0.3 to 2 pF.
 The locked corners tie the supply and the resistor corner to the process. We also ran every part
 once at twelve crossings inside the specification's ranges, without mismatch, with `make crossed`
 (configuration `crossed/lunet_crossed.toml`, outside CI). It runs the block benches and ac, loop,
-noise and cal at each crossing, on the extracted core with the other blocks as schematics.
-Nothing failed and every row was met, so no crossing became a row of its own.
+noise and cal at each crossing, with every analog block extracted. Nothing failed and every row
+was met, so no crossing became a row of its own.
 
 | Crossing | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -252,26 +261,30 @@ Nothing failed and every row was met, so no crossing became a row of its own.
 | ss_lowrc_cold, ss_lowrc_hot | ss | 1.71 V | -40 C, 125 C | low |
 | ff_highrc_cold, ff_highrc_hot | ff | 1.89 V | -40 C, 125 C | high |
 
-| Crossing | Zt, dBOhm | BW, MHz | Loop PM, deg | TIA PM, deg | Noise, pA/rtHz | Post-amp gain | Preamp tail, V | Follower sink, V | Step, mV | DAC full scale, uA | Residual at 0 and 4 uA, mV | Codes |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_high_cold | 95.40 | 32.9 | 88.0 | 90.6 | 1.55 | 3.88 | 0.47 | 0.69 | 16.1 | 5.47 | 2.56, 4.71 | 31, 54 |
-| ss_high_hot | 95.29 | 32.1 | 89.4 | 92.1 | 2.01 | 3.53 | 0.71 | 0.71 | 17.9 | 5.59 | 2.54, -0.31 | 31, 54 |
-| ff_low_cold | 91.82 | 62.7 | 77.6 | 79.2 | 1.81 | 3.38 | 0.49 | 0.66 | 12.0 | 5.47 | 1.63, 3.07 | 31, 54 |
-| ff_low_hot | 91.57 | 63.5 | 61.0 | 62.5 | 2.36 | 3.03 | 0.72 | 0.70 | 13.5 | 5.60 | 1.56, -0.62 | 31, 54 |
-| sf_cold | 93.74 | 43.7 | 96.1 | 98.2 | 1.67 | 3.62 | 0.30 | 0.62 | 13.7 | 5.32 | 1.96, 0.89 | 31, 55 |
-| sf_hot | 93.60 | 43.3 | 78.7 | 80.0 | 2.17 | 3.29 | 0.54 | 0.65 | 15.6 | 5.48 | 1.94, 3.17 | 31, 54 |
-| fs_cold | 93.82 | 44.7 | 89.3 | 91.6 | 1.66 | 3.66 | 0.65 | 0.55 | 14.1 | 5.51 | 2.18, 2.38 | 31, 54 |
-| fs_hot | 93.63 | 44.3 | 71.8 | 73.0 | 2.17 | 3.31 | 0.87 | 0.59 | 17.2 | 5.62 | 2.12, -1.50 | 31, 54 |
-| ss_lowrc_cold | 91.61 | 62.5 | 80.3 | 81.8 | 1.83 | 3.34 | 0.35 | 0.62 | 11.8 | 5.39 | 1.63, -1.34 | 31, 55 |
-| ss_lowrc_hot | 91.33 | 64.0 | 63.2 | 64.7 | 2.38 | 2.98 | 0.58 | 0.67 | 13.2 | 5.54 | 1.57, 1.06 | 31, 54 |
-| ff_highrc_cold | 95.60 | 32.6 | 93.3 | 96.8 | 1.54 | 3.91 | 0.60 | 0.72 | 16.4 | 5.54 | 2.58, 1.56 | 31, 54 |
-| ff_highrc_hot | 95.50 | 32.0 | 86.2 | 88.9 | 2.00 | 3.57 | 0.85 | 0.74 | 18.6 | 5.64 | 2.55, -2.88 | 31, 54 |
+| Crossing | Zt, dBOhm | BW, MHz | Loop PM, deg | TIA PM, deg | Noise, pA/rtHz | Post-amp gain | Preamp tail, V | Follower sink, V | Step, mV | DAC full scale, uA | Bias currents, worst error | vref, V | Residual at 0 and 4 uA, mV | Codes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_high_cold | 95.37 | 32.9 | 86.2 | 89.5 | 1.57 | 3.87 | 0.46 | 0.70 | 16.0 | 5.49 | 2.1% | 1.028 | 2.56, 3.84 | 31, 54 |
+| ss_high_hot | 95.27 | 32.2 | 86.3 | 89.3 | 2.05 | 3.53 | 0.71 | 0.72 | 17.9 | 5.60 | 0.3% | 0.989 | 2.54, -0.98 | 31, 54 |
+| ff_low_cold | 91.85 | 63.1 | 74.7 | 76.9 | 1.83 | 3.39 | 0.49 | 0.66 | 12.1 | 5.44 | 3.4% | 0.894 | 1.63, -2.85 | 31, 55 |
+| ff_low_hot | 91.59 | 64.2 | 58.6 | 60.5 | 2.39 | 3.03 | 0.72 | 0.70 | 13.6 | 5.58 | 1.2% | 0.847 | 1.57, -0.07 | 31, 54 |
+| sf_cold | 93.78 | 43.8 | 92.7 | 95.5 | 1.68 | 3.64 | 0.30 | 0.62 | 13.7 | 5.41 | 3.9% | 0.925 | 2.02, -2.25 | 31, 55 |
+| sf_hot | 93.62 | 43.5 | 76.0 | 77.8 | 2.20 | 3.30 | 0.55 | 0.65 | 15.6 | 5.55 | 1.6% | 0.883 | 1.98, 0.92 | 31, 54 |
+| fs_cold | 93.78 | 44.9 | 85.5 | 88.5 | 1.68 | 3.64 | 0.64 | 0.56 | 14.2 | 5.42 | 3.4% | 0.996 | 2.12, -2.66 | 31, 55 |
+| fs_hot | 93.59 | 44.8 | 69.0 | 70.8 | 2.21 | 3.29 | 0.87 | 0.59 | 17.8 | 5.55 | 1.3% | 0.954 | 2.09, 0.92 | 31, 54 |
+| ss_lowrc_cold | 91.57 | 63.0 | 77.0 | 79.2 | 1.85 | 3.33 | 0.34 | 0.64 | 11.7 | 5.41 | 3.9% | 0.921 | 1.63, -1.89 | 31, 55 |
+| ss_lowrc_hot | 91.30 | 64.9 | 60.3 | 62.3 | 2.41 | 2.97 | 0.57 | 0.68 | 13.3 | 5.55 | 1.6% | 0.873 | 1.57, 0.66 | 31, 54 |
+| ff_highrc_cold | 95.62 | 32.7 | 91.0 | 94.9 | 1.55 | 3.92 | 0.60 | 0.72 | 16.3 | 5.52 | 1.7% | 1.009 | 2.59, 2.78 | 31, 54 |
+| ff_highrc_hot | 95.52 | 32.1 | 83.7 | 86.6 | 2.03 | 3.58 | 0.85 | 0.74 | 18.7 | 5.63 | 0.8% | 0.972 | 2.55, -2.08 | 31, 54 |
 
 The calibration took 1.551 us at every crossing. The closest figures to their limits are the
-transimpedance at ss_lowrc_hot (91.33 dBOhm), where low resistors meet slow transistors at 125 C,
-the threshold step at ff_highrc_hot (18.6 mV of at most 20 mV), which follows the resistor corner,
-and the preamplifier tail at sf_cold (0.30 V of at least 0.15 V). The run took 11 minutes with
-four cores (42 CPU minutes) on commit e56dee5.
+transimpedance at ss_lowrc_hot (91.30 dBOhm), where low resistors meet slow transistors at 125 C,
+the threshold step at ff_highrc_hot (18.7 mV of at most 20 mV), which follows the resistor corner,
+the preamplifier tail at sf_cold (0.30 V of at least 0.15 V) and the loop phase margin at
+ff_low_hot (58.6 degrees of at least 50). The bias column gives the largest departure of the six
+bias currents from their nominal values. The run took 13.8 minutes on three cores, beside `make
+yield` on five more (36.3 CPU minutes), as `make crossed JOBS=3` on commit 9d9f597. A first run
+on e2284e0, with a looser charge tolerance in the cal deck, ended the search one code off at
+fs_hot, ff_low_cold and ss_lowrc_hot and was discarded (design notes).
 
 ## Layout
 
@@ -286,9 +299,12 @@ from CI on 019bccf and from `signoff extract` on the same commit.
 | lunet_postamp | 59.7 x 53.2 | 41, 12 | 5 | 148 fF | 0.29 | 0.5 mV on vdd, 0.7 mV on vss |
 | lunet_buffer | 53.9 x 36.8 | 33, 8 | 0 | 155 fF | 0.31 | 0.5 mV on vdd, 0.2 mV on vss |
 | lunet_comparator | 78.3 x 54.5 | 79, 12 | 8 | 396 fF | 0.30 | 0.15 mV on vdd, 0.17 mV on vss |
+| lunet_dac | 209.4 x 149.9 | 201, 44 | 167 | 757 fF | 0.04 | under 0.1 uV on vss, no DC current on vdd |
+| lunet_bias | 61.4 x 57.0 | 61, 10 | 3 | 361 fF | 0.13 | 0.45 mV on vdd, 0.18 mV on vss |
 
-Magic extracts one transistor per finger, and the channel's analog blocks now hold 468 MOSFETs,
-against 353 with only the core drawn. Every matched strip ends in a dummy finger whose gate,
+Magic extracts one transistor per finger, and the channel's analog blocks now hold 569 MOSFETs,
+102 of them shorted dummies, against 472 with the DAC and the bias block as schematics and 353
+with only the core drawn. Every matched strip ends in a dummy finger whose gate,
 source and drain sit on the strip's end net, which LVS drops as shorted and the simulation keeps.
 
 - **lunet_tia.** The two op-amps are one cell placed twice, mirrored about the vertical axis, each
@@ -314,10 +330,34 @@ source and drain sit on the strip's end net, which LVS drops as shorted and the 
   sit side by side. The StrongARM, the latch buffers, the SR latch and the output inverters are
   one half-cell placed again as its mirror image, so pre, x and lat of the two sides carry the
   same wiring within 0.5% (35.7 and 35.6 fF, 3.33 and 3.32 fF, 3.84 and 3.83 fF).
+- **lunet_dac.** The 96 unit sinks lie in an 8 x 12 array inside a ring of 44 dummy units, each
+  on its own 1.08 x 1.68 um island in the same orientation, the half cell 0.84 um wide on the
+  gate side of its slot. One 4 x 6 quadrant pattern is mirrored about both centre lines, so the
+  reference and groups 5 to 2 are common-centroid. Group 1 takes one diagonal of the central
+  2 x 2 and group 0 and the half cell the other. The 164 degeneration bars (0.35 x 120 um) lie in
+  one row at 0.8 um pitch with a grounded dummy at each end. Its west half holds half of every
+  string and its east half the mirror image, with the large groups at the centre, so a linear
+  gradient along the row cancels. The cascode and switch pairs of each group sit beside the
+  array in one cell for the sig side, placed again as its mirror image for the dum side, so sig
+  and dum carry 15.49 fF each. The drivers sit in the south-east corner. A 2.5 um met3 band on
+  vss runs along the whole south edge with no other met3 over it, and the code and round pins
+  enter under it on met2, so the digital lines that the top level brings from the south stay
+  behind a grounded shield.
+- **lunet_bias.** The PMOS mirror is three strips of 1.715 x 2 um fingers in one n-well. Each
+  device holds one two-finger unit in every strip and one single finger at a strip end, and the
+  two ib_dac fingers sit at the centre of the middle strip, so every centroid lies within 0.5 um
+  of the array's centre along the strips and 0.9 um across them. The NMOS mirror is one strip,
+  A BB CC A, with the diode at both ends, so it is interdigitated rather than common-centroid.
+  The vref replica sits under its 37.6 um shift resistor, with a dummy bar on each side, and
+  the 1.8 pF MIM fills the south-east corner. The free area north of the NMOS mirror and west of
+  the capacitor is kept for the sleep switches of ibias, pbias and ib_comp, and a strip east of
+  the output straps for the pull-downs of the other outputs, so that the sleep mode moves no
+  matched device.
 
 Every port is a pin shape with its text on the metal's pin datatype, on met2 or met3, and vdd and
-vss run as met2 rails with pins at several points. No block uses met5, and met4 lies only over
-the MIM capacitors of lunet_tia and within 1.8 um of them.
+vss run as met2 rails with pins on them, apart from the DAC's vss, which is its met3 band. No
+block uses met5, and met4 lies only over the MIM capacitors of lunet_tia, lunet_dac and
+lunet_bias and within 1.95 um of them.
 
 Supply current returns to the pins on met1 and above, never through li or a tap ring. Rails and
 vias are sized by one rule for 125 C: the 90 C limits of the kit's technology LEF (2.8 mA/um for
@@ -327,11 +367,16 @@ ratio of the core is its 0.66 mA tail current at ss_hot in the 1.2 um met2 bus a
 the tail strap carries it on eight via2 at each end (0.63). The supply drops are worked by hand
 from the sheet resistances (met1 and met2 0.125 Ohm/sq, met3 0.047 Ohm/sq) and the currents at
 ss_cold, 0.88 mA an op-amp in the core, with the level above landing on one pin of each rail,
-the nearest to the axis for the core.
+the nearest to the axis for the core and the far one for the bias block. The DAC carries only
+its 8.6 uA of sink and reference current, so its rails are sized by the rules of the kit, not
+by current, and its worst ratio is one via1 carrying the 2.88 uA of group 5. The bias block's
+worst is one via1 carrying a whole 10 uA branch.
 
 ![Layout of lunet_tia](lunet_tia.png)
 
 ![Layout of lunet_postamp, lunet_buffer and lunet_comparator](signal_path.png)
+
+![Layout of lunet_dac and lunet_bias](calibration_blocks.png)
 
 ## Channel model
 

@@ -349,16 +349,19 @@ runs outside the benches where they say so.
   bias gave 40.4 to 46.1 CPU seconds, the extracted DAC alone 48.0 to 54.1, the extracted bias
   alone 43.7 to 50.3 and both 57.3 to 61.0. The channel went from 472 to 569 MOSFETs, 54 of the
   97 new ones shorted dummies. `rusage` showed 75% of the time in device evaluation over 13,567
-  iterations and 3,252 time points, 840 of them rejected. Raising ngspice's charge tolerance
-  (chgtol) from 10 to 100 fC halved the iterations and the CPU time of cal, channel and track,
-  with the same figures at tt, ss_cold and ff_hot. In `make crossed` at fs_hot, though, the
-  search ended at codes 32 and 55 in place of 31 and 54, with -6.25 and -7.45 mV in place of
-  2.09 and 0.92 mV. The MSB trial there puts -1.96 mV on the comparator, whose threshold is
-  -0.37 mV, and the output at the decision differed by 10 uV between the two runs, so the
-  looser tolerance had moved the comparator's regeneration, not the signal. Those crossed and
-  yield runs were discarded. At 20, 30 and 50 fC the fs_hot decisions came out as at 10 fC, and
-  at 30 fC eight runs side by side at ss_hot took 40.8 to 43.8 s against 49.6 to 58.7 s with the
-  residual within 0.001 mV, so the cal, channel, track and power decks run at 30 fC. Device
-  bypass gave a larger saving but moved the threshold step of cal by 0.23 mV at tt and the
+  iterations and 3,252 time points, 840 of them rejected.
+- **Charge tolerance and the comparator.** Raising ngspice's charge tolerance (chgtol) from 10 to
+  100 fC halved the iterations and the CPU time of cal, channel and track, with the same figures
+  at tt, ss_cold and ff_hot. In `make crossed`, though, the search ended one code off at fs_hot
+  (32 and 55 in place of 31 and 54, with -6.25 and -7.45 mV in place of 2.09 and 0.92 mV), at
+  ss_lowrc_hot with no ambient and at ff_low_cold with 4 uA. At fs_hot the MSB trial puts -1.96
+  mV on the comparator, whose threshold there is -0.37 mV, and the output at the decision
+  differed by 10 uV between the two runs, so the looser tolerance had moved the comparator's
+  regeneration, not the signal. Those crossed and yield runs were discarded. At 20, 30 and 50 fC
+  the fs_hot decisions came out as at 10 fC, the other two crossings did so at 30 fC in the new
+  `make crossed`, and ff_low_cold run at 10, 20 and 30 fC ended at code 55 with -2.85 mV each
+  time. At 30 fC eight runs side by side at ss_hot took 40.8 to 43.8 s against 49.6 to 58.7 s,
+  with the residual within 0.001 mV, so the cal, channel, track and power decks run at 30 fC.
+  Device bypass saved more but moved the threshold step of cal by 0.23 mV at tt and the
   comparator's hysteresis by 0.1 mV at ss_hot, and gear integration and 30 iterations a step
   were slower.
