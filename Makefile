@@ -23,7 +23,12 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 
-layout: $(DRAWN:%=build/gds/%.gds)
+# The op-amp of lunet_tia, drawn alone for the block benches
+build/gds/lunet_opamp.gds: layout/lunet_tia.py layout/draw.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) $< $@ opamp
+
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/lunet_opamp.gds
 
 # MODEL
 build/lunet_channel.osdi: model/lunet_channel.va

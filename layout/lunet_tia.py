@@ -246,5 +246,21 @@ def main(path):
     layout.write(path)
 
 
+def alone(path):
+    """The op-amp as its own cell, with the ports of lunet_opamp, for the block benches."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("lunet_opamp")
+    top.insert(db.DCellInstArray(opamp(layout).cell_index(), db.DTrans()))
+    stack(top, -0.5, PAIR + 9.6, -0.1, PAIR + 10.4, "met1", "met2")
+    pin(top, "met2", "inp", -0.5, PAIR + 9.6, -0.1, PAIR + 10.4)
+    pin(top, "met3", "inn", STRAPS["sum"] - 0.25, 0.0, STRAPS["sum"] + 0.25, 1.0)
+    pin(top, "met3", "out", STRAPS["out"] - 0.25, 39.5, STRAPS["out"] + 0.25, 40.5)
+    pin(top, "met2", "ibn", IBN - 0.25, BIAS + 9.5, IBN + 0.25, BIAS + 10.5)
+    pin(top, "met2", "vss", 41.1, BIAS - 1.34, 42.1, BIAS - 0.34)
+    pin(top, "met2", "vdd", 40.3, LOAD + 7.54, 41.3, LOAD + 8.8)
+    layout.write(path)
+
+
 if __name__ == "__main__":
-    main(sys.argv[1])
+    alone(sys.argv[1]) if sys.argv[2:] == ["opamp"] else main(sys.argv[1])

@@ -1,13 +1,14 @@
 # LUNET datasheet
 
 LUNET turns a photodiode current into a differential voltage and nulls its own offset and the
-ambient light after reset. The core (lunet_tia), the post-amplifier, the buffer and the comparator
-are drawn, and every channel figure here simulates their extractions (capacitance only). The DAC
-and the bias block are schematics with junction areas, and estimated wire loads stand for the runs
-between blocks. Each figure says what it simulates and names the run that made it. "Drawn blocks
-extracted" means the four drawn blocks from their extractions, and "extracted core" a run made
-when only lunet_tia was drawn. "CI on 019bccf" is `.ci/run` on a clean clone of commit 019bccf on
-8 cores, which ended in SIGNOFF PASS for all five configurations. Other runs are `signoff sim
+ambient light after reset. Every analog block is drawn (the core lunet_tia, the post-amplifier,
+the buffer, the comparator, the DAC and the bias block), and every channel figure here simulates
+their extractions (capacitance only). Estimated wire loads stand for the runs between blocks
+until the top level is drawn. Each figure says what it simulates and names the run that made
+it. "All blocks extracted" means the six blocks from their extractions, "four blocks extracted"
+a run made while the DAC and the bias block were schematics, and "extracted core" one made when
+only lunet_tia was drawn. "@CI@" is `.ci/run` on a clean clone of that commit on 8 cores, which
+ended in SIGNOFF PASS for all seven configurations. Other runs are `signoff sim
 signoff/lunet.toml BENCH --corner CORNER` on the commit given; "nominal" means `--samples 0`, and
 "mismatch" means the ten fixed seeds that `signoff run` also uses.
 
