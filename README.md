@@ -29,43 +29,46 @@ outside.
 
 ## Results
 
-Four analog blocks are drawn, each by its own klayout.db script in `layout/` and signed off
-extracted by its own configuration: the core `lunet_tia` (both op-amps with their Rf strings and
-Cf), `lunet_postamp`, `lunet_buffer` and `lunet_comparator`. Each ends in SIGNOFF PASS with zero
-DRC errors in KLayout and Magic, an LVS match, a capacitance-only extraction and its own rows at
-every corner. Every channel bench simulates all four extractions. The DAC and the bias block are
-still schematics with junction areas, and estimated wire loads stand for the runs between blocks.
-The Verilog-A model (`model/`) is fitted from the block benches at each corner, and the
-calibration logic is checked in Icarus and taken through the stock OpenROAD flow (`flow/`).
+Every analog block of the channel is drawn, each by its own klayout.db script in `layout/` and
+signed off extracted by its own configuration: the core `lunet_tia` (both op-amps with their Rf
+strings and Cf, with the op-amp also drawn alone as `lunet_opamp`), `lunet_postamp`,
+`lunet_buffer`, `lunet_comparator`, `lunet_dac` and `lunet_bias`. Each ends in SIGNOFF PASS with
+zero DRC errors in KLayout and Magic, an LVS match, a capacitance-only extraction and its own rows
+at every corner. Every channel bench simulates all of these extractions, and estimated wire loads
+stand only for the runs between blocks, until the top level is drawn. The Verilog-A model
+(`model/`) is fitted from the block benches at each corner, and the calibration logic is checked
+in Icarus and taken through the stock OpenROAD flow (`flow/`).
 
-Every figure below comes from `.ci/run` on a clean clone of commit 019bccf, on a machine with 8
-cores, where all five `signoff run` commands ended in SIGNOFF PASS. "Drawn blocks extracted" means
-lunet_tia, lunet_postamp, lunet_buffer and lunet_comparator from their extractions with the DAC
-and bias block as schematics. The channel benches run with nominal devices, and the cal and
-comparator rows over ten fixed mismatch seeds.
+Every figure below comes from `.ci/run` on a clean clone of commit 85f88ad, on a machine with 8
+cores, where all seven `signoff run` commands ended in SIGNOFF PASS. "All blocks extracted" means
+the six blocks from their extractions. The channel benches run with nominal devices, and the cal
+and comparator rows over ten fixed mismatch seeds.
 
 | Row (bench) | Limit | View | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Transimpedance, dBOhm (ac) | at least 90 | drawn blocks extracted | 93.67 | 95.29 | 95.19 | 91.92 | 91.66 |
-| Bandwidth, MHz (ac) | at least 20, stretch 28 | drawn blocks extracted | 44.6 | 33.0 | 32.2 | 62.7 | 64.0 |
-| Loop phase margin, degrees, lower half (loop) | at least 50 | drawn blocks extracted | 82.2 | 88.8 | 85.5 | 76.0 | 59.5 |
-| Input noise, pA/rtHz, from .noise (noise) | at most 3, stretch 2.5 | drawn blocks extracted | 1.88 | 1.55 | 2.02 | 1.81 | 2.36 |
-| Residual offset, mV, 0 and 4 uA, ten seeds (cal) | within 15 | drawn blocks extracted | -4.30 to 4.64 | -5.31 to 5.51 | -4.62 to 4.62 | -3.09 to 4.63 | -4.66 to 2.43 |
-| Calibration time, us, ten seeds (cal) | at most 2 | drawn blocks extracted | 1.551 | 1.552 | 1.551 | 1.551 | 1.551 |
-| Wrong comparator samples (channel) | 0 | drawn blocks extracted | 0 | 0 | 0 | 0 | 0 |
-| Dark margin, mV (channel) | at least 2.7 | drawn blocks extracted | 18.7 | 15.6 | 22.3 | 9.4 | 12.6 |
-| Power, mW (power) | at most 8 at tt | drawn blocks extracted | 4.10 | | | | |
-| Model bandwidth error, % (model) | at most 10 | model against drawn blocks extracted | 1.18 | 0.19 | 0.54 | 1.28 | 2.05 |
+| Transimpedance, dBOhm (ac) | at least 90 | all blocks extracted | 93.67 | 95.29 | 95.18 | 91.92 | 91.66 |
+| Bandwidth, MHz (ac) | at least 20, stretch 28 | all blocks extracted | 44.7 | 33.0 | 32.2 | 62.7 | 64.0 |
+| Loop phase margin, degrees, lower half (loop) | at least 50 | all blocks extracted | 82.0 | 88.9 | 85.3 | 75.8 | 59.3 |
+| Input noise, pA/rtHz, from .noise (noise) | at most 3, stretch 2.5 | all blocks extracted | 1.91 | 1.57 | 2.05 | 1.82 | 2.39 |
+| Residual offset, mV, 0 and 4 uA, ten seeds (cal) | within 15 | all blocks extracted | -4.11 to 4.29 | -5.05 to 5.22 | -5.08 to 4.42 | -3.98 to 6.08 | -6.53 to 4.57 |
+| Calibration time, us, ten seeds (cal) | at most 2 | all blocks extracted | 1.551 | 1.551 | 1.551 | 1.551 | 1.551 |
+| Wrong comparator samples (channel) | 0 | all blocks extracted | 0 | 0 | 0 | 0 | 0 |
+| Dark margin, mV (channel) | at least 2.7 | all blocks extracted | 18.7 | 15.6 | 24.0 | 16.5 | 12.5 |
+| Power, mW (power) | at most 8 at tt | all blocks extracted | 4.10 |  |  |  |  |
+| Model bandwidth error, % (model) | at most 10 | model against all blocks extracted | 1.08 | 0.12 | 0.44 | 1.14 | 1.25 |
 | Model transimpedance, dBOhm (model) | at least 90 | model | 93.67 | 95.29 | 95.19 | 91.92 | 91.66 |
-| DAC full scale, uA (dac) | at least 5.19 | schematic | 5.53 | 5.36 | 5.51 | 5.57 | 5.67 |
-| Wrong samples with 0.5 uA of drift over 6 us, up and down, re-trim on (track) | 0 | drawn blocks extracted | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Residual after the drift, mV, up and down (track) | within 15 | drawn blocks extracted | 3.98, -2.28 | 0.04, 0.85 | -4.58, -2.25 | 2.52, -2.39 | 0.33, -3.85 |
-| TIA loop phase margin, degrees (tia, lunet_tia.toml) | at least 50 | lunet_tia extracted alone | 84.3 | 93.2 | 88.3 | 78.1 | 61.3 |
+| Wrong samples with 0.5 uA of drift over 6 us, up and down, re-trim on (track) | 0 | all blocks extracted | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Residual after the drift, mV, up and down (track) | within 15 | all blocks extracted | 4.06, -2.22 | -0.58, 0.44 | 4.97, -2.55 | 3.10, -1.98 | 0.72, -3.57 |
+| TIA loop phase margin, degrees (tia, lunet_tia.toml) | at least 50 | lunet_tia extracted alone | 84.3 | 93.3 | 88.3 | 78.0 | 61.3 |
 | Post-amplifier gain (postamp, lunet_postamp.toml) | at least 2.9 | lunet_postamp extracted | 3.50 | 3.84 | 3.50 | 3.42 | 3.05 |
 | Follower gain (buffer, lunet_buffer.toml) | at least 0.95 | lunet_buffer extracted | 0.989 | 0.989 | 0.987 | 0.989 | 0.988 |
 | Follower sink Vds, V (buffer, lunet_buffer.toml) | at least 0.15 | lunet_buffer extracted | 0.69 | 0.52 | 0.55 | 0.83 | 0.88 |
 | Threshold step, mV (comparator, lunet_comparator.toml) | 10 to 20 | lunet_comparator extracted | 14.7 | 15.8 | 18.1 | 12.3 | 13.6 |
 | Preamplifier tail Vsd, V (comparator, lunet_comparator.toml) | at least 0.15 | lunet_comparator extracted | 0.57 | 0.45 | 0.70 | 0.49 | 0.72 |
+| DAC full scale, uA (dac, lunet_dac.toml) | at least 5.19 | lunet_dac extracted | 5.53 | 5.36 | 5.50 | 5.56 | 5.67 |
+| Bias currents of 10 uA, uA (bias, lunet_bias.toml) | 9 to 11 | lunet_bias extracted | 9.87 to 9.92 | 9.67 to 9.81 | 9.87 to 9.92 | 9.88 to 9.97 | 10.00 to 10.08 |
+| Bias current into the DAC, uA (bias, lunet_bias.toml) | 2.571 to 3.143 | lunet_bias extracted | 2.81 | 2.75 | 2.81 | 2.81 | 2.86 |
+| vref, V (bias, lunet_bias.toml) | 0.80 to 1.10 | lunet_bias extracted | 0.941 | 1.020 | 0.983 | 0.901 | 0.852 |
 
 | Row (bench) | Limit | View | Figure |
 |---|---|---|---|
@@ -80,45 +83,53 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 its devices are silent in transient. The residual offset includes the comparator's offset. The
 two listed misses of the logic bench are cases of a comparator one clock edge late on a 20 MHz
 channel, which end one code off the settled reference with the residual inside its bound
-(design notes, section Calibration logic). The dark margin at ff_cold fell from 16.5 mV (CI on
-e9d7180) to 9.4 mV when the blocks were drawn, with the dark level at 3.5 mV after calibration. A
-small change of offset can move a calibration's residual by up to a step, 6.9 mV at ff_cold, and
-the cause was not traced further.
+(design notes, section Calibration logic). The dark margin at ff_cold, 9.4 mV with four blocks
+drawn (CI on 019bccf), is 16.5 mV with all six, as it was with only the core drawn (CI on
+e9d7180). A small change of offset can move a calibration's residual by up to a step, 6.9 mV at
+ff_cold, and the cause of the dip was not traced further.
 
 Over 20 seeds apart from CI's ten (`make comparator-seeds`, outside CI, commit 28e4bbf), the drawn
 comparator's offset has a mean of -0.16 mV and a sigma of 1.07 mV, so the mean and three sigma
 reach 3.35 mV against the 4 mV row.
 
-The same run caught all six planted faults: post-amplifier degeneration doubled in the schematic
-and the layout (transimpedance 89.43 dBOhm at ff_cold), post-amplifier loads at a third of their
-length in both (model transimpedance 83.37 dBOhm at ff_hot), a search that ends one step early
-(2365 failures of the logic bench), a re-trim that sets test B one cycle early (214 failures), an
-Rf segment wired into the dummy string (LVS of lunet_tia) and the comparator's latch
-cross-coupling wired to its own side (LVS of lunet_comparator).
+The same run caught all seven planted faults: post-amplifier degeneration doubled in the
+schematic and the layout (transimpedance 89.43 dBOhm at ff_cold), post-amplifier loads at a third
+of their length in both (model transimpedance 83.37 dBOhm at ff_hot), a search that ends one step
+early (2365 failures of the logic bench), a re-trim that sets test B one cycle early (214
+failures), an Rf segment wired into the dummy string (LVS of lunet_tia), the comparator's latch
+cross-coupling wired to its own side (LVS of lunet_comparator) and a diode finger of the bias
+mirror drawn on ib_dac, three fingers in place of two (LVS of lunet_bias).
 
-`make test` took 884 s on the 8 cores: 773 s for `signoff/lunet.toml`, 78 s for
-`signoff/lunet_comparator.toml`, 5 to 12 s for each other block and no measurable time for the
-CPU stage, which reads the sign-off's own runs. Every deck prints the CPU time of its ngspice
-process. In that run, with eight runs side by side, the largest were 42.8 s for a cal run (cap
-60, median 33.3 s over its 100 runs), 147.4 s for channel at ff_cold and 135.0 s for track (cap
-180 a deck), and 39.1 s for the comparator bench. In the CI run of commit 01a8b55, before the
-channel deck was shortened from 7.9 to 7.4 us, channel at ff_cold took 175.9 s.
+`make test` took 1109 s on the 8 cores, 18.5 minutes against the aim of 30: 963 s for
+`signoff/lunet.toml`, 77 s for `signoff/lunet_comparator.toml`, 22 s for `signoff/lunet_dac.toml`
+and 6 to 14 s for each other block. Every deck prints the CPU time of its ngspice process, and
+`make cputime` prints them from the sign-off's own runs. The ff_cold corner breaks the caps of
+design review R10 in that run, with eight runs side by side:
 
-The last `.ci/run`, on a clean clone of a116d30 (the same netlists and benches as 019bccf, with
-the drawing functions tidied and the notes added), passed in the same way with the same figures,
-in 959 s. There one cal run took 61.3 CPU seconds, over the 60 s cap, against a median of 39.0 s
-over its 100 runs, and channel and track took 145.8 and 155.8 s at most. The channel's analog
-blocks hold 468 MOSFETs, and this cal deck ran 33.3 s at the median in the run of 019bccf, so
-the difference between the two runs comes from the machine, not the netlist.
+| Deck | Cap, s | Median of all runs, s | At ff_cold, s | Largest elsewhere, s |
+|---|---|---|---|---|
+| cal, 100 runs | 60 | 36.3 | median 63.5, largest 72.6, 13 of 20 over the cap | 46.3 (ff_hot) |
+| channel | 180 | 118.0 | 197.0 | 120.1 (tt) |
+| track, 10 runs | 180 | 148.6 | 191.6 and 176.0 | 157.1 (tt) |
 
-`signoff run signoff/lunet.toml` prints the channel rows as met "on the schematic", because each
-bench still holds schematic blocks. Its note lists the blocks that it simulated from SPICE, which
-are now lunet_bias, lunet_dac and the kit's buffer cells. Runs outside CI, with their commands and
-results, failures too, are in the datasheet: the model's records (`make records`), the twelve
-crossed corners (`make crossed`), 40 more mismatch seeds at ss_hot and ff_hot (`make yield`) and
-the photodiode capacitance over which the loop stays stable (`make pdcap`). Those four were made
-with only the core drawn and were not run again. More figures are in
-[doc/datasheet.md](doc/datasheet.md).
+The channel's analog blocks now hold 569 MOSFETs, 102 of them shorted dummies, against 472 with
+the DAC and bias block as schematics. Drawing the two took a cal run at tt from 40 to 46 s to 57
+to 61 s with eight side by side, at ngspice's default charge tolerance, and the same cal deck needs about 45% more Newton iterations at
+ff_cold than at tt on either netlist. The cal, channel, track and power decks now run with a
+charge tolerance of 30 fC, which saved about a fifth with the same figures, while 100 fC moved
+a comparator decision (design notes, section Drawing the DAC and the bias block). No block can
+lose fingers without losing its matching: the bias block's 44 PMOS fingers carry the 2 in 7 ratio
+of ib_dac at one finger width, and the DAC holds 96 separate units and the 44 dummies of its
+ring. CI's time is set by lunet.toml's 100 cal runs and the ff_cold runs of channel and track.
+
+`signoff run signoff/lunet.toml` notes only the kit's buffer cell (sky130_fd_sc_hd__buf_1, in the
+logic's bridge) as simulated from its SPICE netlist, so every analog block, and the op-amp in
+the model bench, is simulated from its extraction. Runs outside CI, with their commands and
+results, failures too, are in the datasheet: the twelve crossed corners (`make crossed`) and 40
+more mismatch seeds at ss_hot and ff_hot (`make yield`), both run again with every block
+extracted on 9d9f597, the model's records (`make records`) and the photodiode capacitance over
+which the loop stays stable (`make pdcap`), the last two made with only the core drawn and not
+run again. More figures are in [doc/datasheet.md](doc/datasheet.md).
 
 ## What remains open
 
@@ -142,20 +153,24 @@ the design are known and left as they are:
   ambient step of more than about 220 nA, or faster drift, reads wrong until the re-trims catch
   up or a reset runs a new calibration. `track` at x is a fault of the host: the simulated RTL
   gives no unknown output, but a gate netlist may.
-- The cal deck is at its CPU cap: one run of 100 took 61.3 s in CI's run of a116d30 (cap 60, median
-  39.0 s), and channel took 147.4 s of 180 at ff_cold in the run of 019bccf. The channel's analog
-  blocks now hold 468 MOSFETs, and CPU seconds of the same deck vary by 20 to 40% from run to
-  run on this machine with the load beside it, so drawing the DAC (about a third of the devices)
-  must come with a saving in the cal, channel and track decks.
+- The ff_cold runs of cal, channel and track break their CPU caps in CI, as above.
 - The calibration logic fills 79% of its 50 x 50 um core after the re-trim, and routes without
   violations.
 - The post-amplifier's loads are mirrored about the degeneration on the axis (D A R B D), not
   interleaved. Split into series segments, each load gains about 255 Ohm of end resistance a
   segment, which took the gain from 3.50 to 3.73 at tt, so interleaving them needs shorter
   segments in the schematic too, and the planted load fault made again.
-- lunet_dac, lunet_bias and the top level are schematics, so the channel simulates estimated wire
-  loads between blocks, and the LEF of the macro (design review V2) and the cases T3 and T4 wait
-  for them.
+- The DAC's own noise is 0.56 to 0.76 pA/rtHz over the corners, above the 0.7 of the noise
+  budget at ss_hot and ff_hot, because the wiring on its source nodes shunts the degeneration at
+  high frequency. The channel's noise row holds with 2.39 pA/rtHz at ff_hot.
+- Over the ten mismatch seeds at tt, one DAC gave 5.17 uA of full scale, under the 5.19 uA of the
+  range row, which is held without mismatch. Its unit current was 82.1 nA against 87.7 nA, with
+  the bias block's mismatch simulated too, and the devices that set it were not traced. At
+  ff_cold, where the range is needed, the nominal full scale is 5.56 uA.
+- The bias block's NMOS mirror is interdigitated (A BB CC A) rather than common-centroid, with
+  xn1 and xn2 one pitch either side of the diode's centroid.
+- The top level is not drawn, so the channel simulates estimated wire loads between blocks, and
+  the LEF of the macro (design review V2) and the case T3 wait for it.
 
 ## Setting up and testing
 

@@ -7,7 +7,7 @@ their extractions (capacitance only). Estimated wire loads stand for the runs be
 until the top level is drawn. Each figure says what it simulates and names the run that made
 it. "All blocks extracted" means the six blocks from their extractions, "four blocks extracted"
 a run made while the DAC and the bias block were schematics, and "extracted core" one made when
-only lunet_tia was drawn. "@CI@" is `.ci/run` on a clean clone of that commit on 8 cores, which
+only lunet_tia was drawn. "CI on 85f88ad" is `.ci/run` on a clean clone of commit 85f88ad on 8 cores, which
 ended in SIGNOFF PASS for all seven configurations. Other runs are `signoff sim
 signoff/lunet.toml BENCH --corner CORNER` on the commit given; "nominal" means `--samples 0`, and
 "mismatch" means the ten fixed seeds that `signoff run` also uses.
@@ -45,42 +45,42 @@ high after `done` except while a re-trim test runs.
 
 | Parameter | View | Run | tt | Worst corner | Limit |
 |---|---|---|---|---|---|
-| Transimpedance | drawn blocks extracted | ac, nominal, CI on 019bccf | 93.67 dBOhm | 91.66 dBOhm (ff_hot) | at least 90 dBOhm |
-| -3 dB bandwidth | drawn blocks extracted | ac, nominal, CI on 019bccf | 44.6 MHz | 32.2 MHz (ss_hot) | at least 20 MHz, stretch 28 MHz |
-| Loop phase margin | drawn blocks extracted | loop, nominal, CI on 019bccf | 82.2 degrees | 59.5 degrees (ff_hot) | at least 50 degrees |
-| Input noise, 1 kHz to 20 MHz, from .noise | drawn blocks extracted | noise, nominal, CI on 019bccf | 1.88 pA/rtHz | 2.36 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
-| Output noise, rms | drawn blocks extracted | noise, nominal, CI on 019bccf | 0.41 mV | 0.52 mV (ss_hot) | |
+| Transimpedance | all blocks extracted | ac, nominal, CI on 85f88ad | 93.67 dBOhm | 91.66 dBOhm (ff_hot) | at least 90 dBOhm |
+| -3 dB bandwidth | all blocks extracted | ac, nominal, CI on 85f88ad | 44.7 MHz | 32.2 MHz (ss_hot) | at least 20 MHz, stretch 28 MHz |
+| Loop phase margin | all blocks extracted | loop, nominal, CI on 85f88ad | 82.0 degrees | 59.3 degrees (ff_hot) | at least 50 degrees |
+| Input noise, 1 kHz to 20 MHz, from .noise | all blocks extracted | noise, nominal, CI on 85f88ad | 1.91 pA/rtHz | 2.39 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
+| Output noise, rms | all blocks extracted | noise, nominal, CI on 85f88ad | 0.41 mV | 0.53 mV (ss_hot) | |
 | Residual offset, 0 and 4 uA | extracted core | cal, nominal, e56dee5 | 2.06, 1.74 mV | -2.51 to 2.99 mV (all corners) | within 15 mV |
-| Residual offset, 0 and 4 uA | drawn blocks extracted | cal, mismatch, CI on 019bccf | -4.30 to 4.64 mV | -5.31 to 5.51 mV (all corners) | within 15 mV |
-| Residual offset, 0 and 4 uA, 40 seeds apart from CI's | extracted core | make yield, e56dee5 | | -7.05 to 9.51 mV (ss_hot, ff_hot) | within 15 mV |
+| Residual offset, 0 and 4 uA | all blocks extracted | cal, mismatch, CI on 85f88ad | -4.11 to 4.29 mV | -6.53 to 6.08 mV (all corners) | within 15 mV |
+| Residual offset, 0 and 4 uA, 40 seeds apart from CI's | all blocks extracted | make yield, 9d9f597 | | -9.60 to 5.39 mV (ss_hot, ff_hot) | within 15 mV |
 | Residual offset, 200 seeded offsets and ambients | model | make records, b0e6725 | -6.43 to 7.75 mV | -7.37 to 7.55 mV (ss_hot) | within 15 mV |
-| Calibration time from reset release | drawn blocks extracted | cal, mismatch, CI on 019bccf | 1.551 us | 1.552 us (ss_cold) | at most 2 us |
-| Wrong comparator samples, calibration then four 1 uA pulses | drawn blocks extracted | channel, nominal, CI on 019bccf | 0 | 0 (every corner) | 0 |
-| Dark margin | drawn blocks extracted | channel, nominal, CI on 019bccf | 18.7 mV | 9.4 mV (ff_cold) | at least 2.7 mV |
-| DAC full scale, 63 Iu | lunet_dac extracted | dac, nominal, @CI@ | @FS_TT@ uA | @FS_WORST@ uA (ss_cold) | at least 5.19 uA |
+| Calibration time from reset release | all blocks extracted | cal, mismatch, CI on 85f88ad | 1.551 us | 1.551 us (every corner) | at most 2 us |
+| Wrong comparator samples, calibration then four 1 uA pulses | all blocks extracted | channel, nominal, CI on 85f88ad | 0 | 0 (every corner) | 0 |
+| Dark margin | all blocks extracted | channel, nominal, CI on 85f88ad | 18.7 mV | 12.5 mV (ff_hot) | at least 2.7 mV |
+| DAC full scale, 63 Iu | lunet_dac extracted | dac, nominal, CI on 85f88ad | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
 | DAC full scale, ten seeds at tt | lunet_dac extracted | dac, mismatch, 9d9f597 | 5.17 to 5.70 uA | | |
-| DAC step error, worst of the major carries | lunet_dac extracted | dac, nominal, @CI@ | @SE_TT@ LSB | @SE_WORST@ LSB (ff_hot) | |
+| DAC step error, worst of the major carries | lunet_dac extracted | dac, nominal, CI on 85f88ad | 0.011 LSB | 0.022 LSB (ff_hot) | |
 | DAC step error, ten seeds at tt | lunet_dac extracted | dac, mismatch, 9d9f597 | 0.03 to 0.25 LSB | | |
-| DAC capacitance on sig, all groups on or off | lunet_dac extracted | dac, nominal, @CI@ | @CIN_TT@ fF | @CIN_WORST@ fF (ff_hot) | |
-| DAC noise at code 31, sig less dum, 1 kHz to 20 MHz | lunet_dac extracted | dac, nominal, @CI@ | @DN_TT@ pA/rtHz | @DN_WORST@ pA/rtHz (ff_hot) | |
-| Bias output currents, 10 uA nominal | lunet_bias extracted | bias, nominal, @CI@ | @B_TT@ uA | @B_WORST@ uA (ss_cold) | within 10% |
-| Bias current into the DAC, 2.86 uA nominal | lunet_bias extracted | bias, nominal, @CI@ | @BD_TT@ uA | @BD_WORST@ uA (ss_cold) | within 10% |
-| vref | lunet_bias extracted | bias, nominal, @CI@ | @VR_TT@ V | @VR_RANGE@ V | 0.80 to 1.10 V |
-| Comparator threshold step with guard high | lunet_comparator extracted | comparator, nominal, CI on 019bccf | 14.7 mV | 12.3 to 18.1 mV | 10 to 20 mV |
-| Comparator offset at the buffer output | lunet_comparator extracted | comparator, mismatch at tt, CI on 019bccf | -3.04 to 1.64 mV | | within 4 mV |
+| DAC capacitance on sig, all groups on or off | lunet_dac extracted | dac, nominal, CI on 85f88ad | 23.6 fF | 28.3 fF (ff_hot) | |
+| DAC noise at code 31, sig less dum, 1 kHz to 20 MHz | lunet_dac extracted | dac, nominal, CI on 85f88ad | 0.648 pA/rtHz | 0.758 pA/rtHz (ff_hot) | |
+| Bias output currents, 10 uA nominal | lunet_bias extracted | bias, nominal, CI on 85f88ad | 9.87 to 9.92 uA | 9.67 uA (ss_cold) | within 10% |
+| Bias current into the DAC, 2.86 uA nominal | lunet_bias extracted | bias, nominal, CI on 85f88ad | 2.81 uA | 2.75 uA (ss_cold) | within 10% |
+| vref | lunet_bias extracted | bias, nominal, CI on 85f88ad | 0.941 V | 0.852 to 1.020 V | 0.80 to 1.10 V |
+| Comparator threshold step with guard high | lunet_comparator extracted | comparator, nominal, CI on 85f88ad | 14.7 mV | 12.3 to 18.1 mV | 10 to 20 mV |
+| Comparator offset at the buffer output | lunet_comparator extracted | comparator, mismatch at tt, CI on 85f88ad | -3.04 to 1.64 mV | | within 4 mV |
 | Comparator offset, 20 seeds apart from CI's | lunet_comparator extracted | make comparator-seeds, 28e4bbf | -2.34 to 1.95 mV, mean -0.16, sigma 1.07 | | within 4 mV |
-| Supply power, clock running | drawn blocks extracted | power, nominal, CI on 019bccf | 4.10 mW | | at most 8 mW at tt |
+| Supply power, clock running | all blocks extracted | power, nominal, CI on 85f88ad | 4.10 mW | | at most 8 mW at tt |
 | Supply power, clock running | extracted core | power, nominal, e56dee5 | | 4.32 mW (ff_hot) | |
-| Model bandwidth against the transistors | model against drawn blocks extracted | model, nominal, CI on 019bccf | 1.18% | 2.05% (ff_hot) | at most 10% |
-| Model transimpedance | model | model, nominal, CI on 019bccf | 93.67 dBOhm | 91.66 dBOhm (ff_hot) | at least 90 dBOhm (project row) |
+| Model bandwidth against the transistors | model against all blocks extracted | model, nominal, CI on 85f88ad | 1.08% | 1.25% (ff_hot) | at most 10% |
+| Model transimpedance | model | model, nominal, CI on 85f88ad | 93.67 dBOhm | 91.66 dBOhm (ff_hot) | at least 90 dBOhm (project row) |
 | Ambient rise tolerated after calibration | model | make records, b0e6725 | 260 nA | 220 nA (ss_cold, 0 uA) | |
-| Wrong comparator samples, 0.5 uA of ambient drift over 6 us up and down, re-trim on | drawn blocks extracted | track, nominal, CI on 019bccf | 0 | 0 (every corner) | 0 |
-| Residual offset after the drift | drawn blocks extracted | track, nominal, CI on 019bccf | 3.98, -2.28 mV | -4.58 to 3.98 mV (all corners) | within 15 mV |
+| Wrong comparator samples, 0.5 uA of ambient drift over 6 us up and down, re-trim on | all blocks extracted | track, nominal, CI on 85f88ad | 0 | 0 (every corner) | 0 |
+| Residual offset after the drift | all blocks extracted | track, nominal, CI on 85f88ad | 4.06, -2.22 mV | -3.57 to 4.97 mV (all corners) | within 15 mV |
 | Ambient ramp of 1.2 uA followed with no wrong sample | model | make records, 55603d6 | 0.2 uA/us | 0.2 uA/us (every corner) | rated 0.085 uA/us |
-| Logic testbench failures, 2365 cases | RTL in Icarus | logic, CI on 019bccf | 0, and 2 listed misses | | 0 |
-| Unknown outputs after reset | RTL in Icarus | reset, CI on 019bccf | 0 | | 0 |
-| Violations after detailed routing | routed, sky130hd | flow, CI on 019bccf | 0 | | 0 |
-| Setup and hold slack, slow and fast, 5% derate | routed, sky130hd | flow, CI on 019bccf | | 7.844 ns, 0.090 ns | at least 0 |
+| Logic testbench failures, 2365 cases | RTL in Icarus | logic, CI on 85f88ad | 0, and 2 listed misses | | 0 |
+| Unknown outputs after reset | RTL in Icarus | reset, CI on 85f88ad | 0 | | 0 |
+| Violations after detailed routing | routed, sky130hd | flow, CI on 85f88ad | 0 | | 0 |
+| Setup and hold slack, slow and fast, 5% derate | routed, sky130hd | flow, CI on 85f88ad | | 7.844 ns, 0.090 ns | at least 0 |
 
 The noise figure is the output noise from .noise, integrated from 1 kHz to 20 MHz, divided by the
 transimpedance at 100 kHz and by the square root of the band. It is an estimate, because ngspice
@@ -91,6 +91,14 @@ The residual offset is the mean of outp - outn in the dark over 200 ns after `do
 includes the comparator's own offset. `signoff run` in CI holds it, and the calibration time, over
 the ten fixed seeds at every corner and both ambient currents.
 
+The DAC rows come from its own bench on the extracted DAC, fed by the bias block's schematic.
+The step error is the worst departure from one Iu over the steps at codes 1, 2, 4, 8, 16, 32 and
+63, and the capacitance on sig is the larger with every group on the signal side or none. One of
+the ten mismatch seeds at tt gives 5.17 uA of full scale, under the 5.19 uA that the range row
+holds without mismatch at every corner, with a unit current of 82.1 nA against 87.7 nA. The
+DAC's own noise exceeds the 0.7 pA/rtHz of its budget line at ss_hot and ff_hot (design notes,
+section Drawing the DAC and the bias block), and the channel's noise row holds.
+
 ![Transimpedance over corners](transimpedance.png)
 
 ![Calibration and light pulses at tt](channel.png)
@@ -99,7 +107,7 @@ The lower plot shows the search after reset release at 0.3 us: `comp` is registe
 edge, one bit is decided every two clock cycles, and `done` rises 1.55 us after release. The four
 1 uA pulses then read as light on every sample, and the slow ramp at the end finds the threshold,
 about 19 mV above the dark level. Both plots, and the track, model and layout plots below, are
-made by `make plots` (doc/plots.py) on commit 019bccf, with the drawn blocks extracted.
+made by `make plots` (doc/plots.py) on commit d05ed13, with all blocks extracted.
 
 ## Calibration
 
@@ -163,19 +171,19 @@ in every second slot, so dark samples are read while the code moves. The ambient
 test B is set. A seventh slot follows in the dark. Errors count the samples that the host reads,
 and the residual is the mean output 150 to 350 ns into the seventh slot.
 
-| Figure (track, nominal, drawn blocks extracted, CI on 019bccf) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (track, nominal, all blocks extracted, CI on 85f88ad) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Wrong samples of 24 read, drift +0.5 and -0.5 uA (limit 0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Residual after the drift, mV, +0.5 and -0.5 uA (limit 15) | 3.98, -2.28 | 0.04, 0.85 | -4.58, -2.25 | 2.52, -2.39 | 0.33, -3.85 |
-| Code at `done`, and at the end for +0.5 and -0.5 uA | 46, 48, 43 | 46, 49, 43 | 46, 49, 43 | 45, 48, 43 | 45, 48, 43 |
-| Highest dark output read, mV, +0.5 uA | 3.98 | 6.95 | 2.98 | 7.56 | 5.41 |
+| Residual after the drift, mV, +0.5 and -0.5 uA (limit 15) | 4.06, -2.22 | -0.58, 0.44 | 4.97, -2.55 | 3.10, -1.98 | 0.72, -3.57 |
+| Code at `done`, and at the end for +0.5 and -0.5 uA | 46, 48, 43 | 46, 49, 43 | 46, 48, 43 | 46, 48, 43 | 45, 48, 43 |
+| Highest dark output read, mV, +0.5 uA | 10.12 | 6.43 | 4.96 | 8.08 | 5.75 |
 | Threshold step, mV (comparator, lunet_comparator extracted) | 14.7 | 15.8 | 18.1 | 12.3 | 13.6 |
 
-Every read sample was right at every corner and both drifts, and the dark output stayed 4.7 mV or
+Every read sample was right at every corner and both drifts, and the dark output stayed 4.2 mV or
 more under the threshold step (ff_cold). In the run of e9d7180, with only the core drawn, the
 highest dark read at tt, ff_cold and ff_hot came in the blocked slot just after the re-trim that
 was cut short, as design review case T1 expects, and the next complete re-trim moved the code up.
-The slot of the highest read was not looked up again on 019bccf.
+The slot of the highest read was not looked up again on 85f88ad.
 
 ![Ambient drift with re-trim at tt](track.png)
 
@@ -292,11 +300,13 @@ fs_hot, ff_low_cold and ss_lowrc_hot and was discarded (design notes).
 Each drawn block is a short klayout.db script in `layout/` (`make layout`), built from the
 drawing functions of `layout/draw.py`, and is signed off by `signoff run signoff/BLOCK.toml` with
 zero DRC errors in KLayout and Magic, an LVS match and a capacitance-only extraction. Figures are
-from CI on 019bccf and from `signoff extract` on the same commit.
+from CI on 019bccf for the first four blocks and on 85f88ad for the DAC and the bias block, and
+from `signoff extract` on the same commits.
 
 | Block | Size, um | MOSFETs, of them shorted dummies | Resistors | Wiring | Worst current ratio | Worst supply drop at ss_cold |
 |---|---|---|---|---|---|---|
 | lunet_tia | 86.5 x 97.2 | 150, 16 | 12 | 756 fF | 0.71 | 1.6 mV on vdd, 1.3 mV on vss |
+| lunet_opamp, the core's op-amp alone | 43.2 x 70.6 | 75, 8 | 1 | 346 fF | | |
 | lunet_postamp | 59.7 x 53.2 | 41, 12 | 5 | 148 fF | 0.29 | 0.5 mV on vdd, 0.7 mV on vss |
 | lunet_buffer | 53.9 x 36.8 | 33, 8 | 0 | 155 fF | 0.31 | 0.5 mV on vdd, 0.2 mV on vss |
 | lunet_comparator | 78.3 x 54.5 | 79, 12 | 8 | 396 fF | 0.30 | 0.15 mV on vdd, 0.17 mV on vss |
@@ -309,7 +319,9 @@ with only the core drawn. Every matched strip ends in a dummy finger whose gate,
 source and drain sit on the strip's end net, which LVS drops as shorted and the simulation keeps.
 
 - **lunet_tia.** The two op-amps are one cell placed twice, mirrored about the vertical axis, each
-  in a p-tap guard ring with its PMOS in an n-tap ring. Each input pair is interdigitated in
+  in a p-tap guard ring with its PMOS in an n-tap ring. The same script writes that cell alone,
+  with the ports of lunet_opamp, as `build/gds/lunet_opamp.gds`, which lunet_tia.toml signs off
+  beside the core and which the op-amp's block bench and the model bench simulate. Each input pair is interdigitated in
   units of two fingers round a shared drain, ABBA three times, with gate contacts at both ends of
   the 20 um fingers. The loads and the output device share one strip, and xn1 and xn2 share the
   bias strip beside xn0. The eight Rf segments of both halves lie in one row, D A B B A B A A B D,
