@@ -68,8 +68,8 @@ def tap(cell, x1, y1, x2, y2, kind, metal=False):
 def ring(cell, x1, y1, x2, y2, kind, width=0.41, metal=()):
     tap(cell, x1, y1, x2, y1 + width, kind, "bottom" in metal)
     tap(cell, x1, y2 - width, x2, y2, kind, "top" in metal)
-    tap(cell, x1, y1 + width, x1 + width, y2 - width, kind)
-    tap(cell, x2 - width, y1 + width, x2, y2 - width, kind)
+    tap(cell, x1, y1 + width, x1 + width, y2 - width, kind, "left" in metal)
+    tap(cell, x2 - width, y1 + width, x2, y2 - width, kind, "right" in metal)
 
 
 def transistors(cell, x0, y0, model, width, length, columns, gates, dummies=0):

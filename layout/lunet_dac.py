@@ -195,14 +195,6 @@ def degeneration(cell):
 
 # UNIT ARRAY
 
-def metal_ring(cell, x1, y1, x2, y2):
-    width = 0.41
-    tap(cell, x1, y1, x2, y1 + width, "p", True)
-    tap(cell, x1, y2 - width, x2, y2, "p", True)
-    tap(cell, x1, y1 + width, x1 + width, y2 - width, "p", True)
-    tap(cell, x2 - width, y1 + width, x2, y2 - width, "p", True)
-
-
 def array(cell):
     """Unit array with its dummy ring. Returns the ring and the y span of each net on its trunk."""
     rows, columns = 10, 14
@@ -262,7 +254,7 @@ def array(cell):
             low, high = spans.get(net, (y, y))
             spans[net] = (min(low, y), max(high, y))
 
-    metal_ring(cell, *ring_box)
+    ring(cell, *ring_box, "p", metal=("bottom", "top", "left", "right"))
 
     # ring to the vss band
     x = ARRAY_X + 2.8
