@@ -122,6 +122,12 @@ lose fingers without losing its matching: the bias block's 44 PMOS fingers carry
 of ib_dac at one finger width, and the DAC holds 96 separate units and the 44 dummies of its
 ring. CI's time is set by lunet.toml's 100 cal runs and the ff_cold runs of channel and track.
 
+The last `.ci/run`, on a clean clone of 3c5b177 (one drawing function tidied, the same GDS of
+every block), passed in the same way with the same figures in 1049 s. There 4 of the 20 cal runs
+at ff_cold went over 60 s (at most 70.5 s, median of all 100 runs 31.6 s), channel at ff_cold
+took 179.5 s, and track at ff_cold 208.9 and 197.8 s, so which ff_cold runs cross a cap varies
+from run to run.
+
 `signoff run signoff/lunet.toml` notes only the kit's buffer cell (sky130_fd_sc_hd__buf_1, in the
 logic's bridge) as simulated from its SPICE netlist, so every analog block, and the op-amp in
 the model bench, is simulated from its extraction. Runs outside CI, with their commands and
