@@ -19,7 +19,7 @@ vsig sig 0 {vref}
 vdum dum 0 {vref}
 iamb 0 sig {iamb}
 xdac sig dum code5 code4 code3 code2 code1 code0 round ibn vdd 0 lunet_dac
-xlogic clk rst_n comp track code5 code4 code3 code2 code1 code0 round done guard overrange vdd 0 lunet_logic
+xlogic clk rst_n comp track 0 0 code5 code4 code3 code2 code1 code0 round done guard overrange pass fault enable vdd 0 lunet_logic
 vtrack track 0 0  ; re-trim off
 
 * BENCH COMPARATOR

@@ -13,8 +13,8 @@ export LUNET_SDC          = $(SDC_FILE)
 export ABC_CLOCK_PERIOD_IN_PS = 100000
 
 # FLOORPLAN
-export DIE_AREA      = 0 0 60 60
-export CORE_AREA     = 5 5 55 55
+export DIE_AREA      = 0 0 95 95
+export CORE_AREA     = 5 5 90 90
 export PLACE_DENSITY = 0.45
 
 # CORNERS

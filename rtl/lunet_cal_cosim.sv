@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module lunet_cal_cosim (
-    input  logic [3:0] inputs,   // clk, rst_n, comp, track
-    output logic [9:0] outputs   // code[5:0], round, done, guard, overrange
+    input  logic [5:0]  inputs,   // clk, rst_n, comp, track, test, sleep
+    output logic [12:0] outputs   // code[5:0], round, done, guard, overrange, pass, fault, enable
 );
 
     logic [5:0] code;
@@ -11,19 +11,27 @@ module lunet_cal_cosim (
     logic       done;
     logic       guard;
     logic       overrange;
+    logic       pass;
+    logic       fault;
+    logic       enable;
 
     lunet_cal calibration (
-        .clk       (inputs[3]),
-        .rst_n     (inputs[2]),
-        .comp      (inputs[1]),
-        .track     (inputs[0]),
+        .clk       (inputs[5]),
+        .rst_n     (inputs[4]),
+        .comp      (inputs[3]),
+        .track     (inputs[2]),
+        .test      (inputs[1]),
+        .sleep     (inputs[0]),
         .code      (code),
         .round     (round),
         .done      (done),
         .guard     (guard),
-        .overrange (overrange)
+        .overrange (overrange),
+        .pass      (pass),
+        .fault     (fault),
+        .enable    (enable)
     );
 
-    assign outputs = {code, round, done, guard, overrange};
+    assign outputs = {code, round, done, guard, overrange, pass, fault, enable};
 
 endmodule

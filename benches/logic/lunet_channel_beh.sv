@@ -15,6 +15,10 @@ module lunet_channel_beh #(
     input  logic [5:0] code,
     input  logic       round,
     input  logic       guard,
+    input  logic [5:0] dummy_groups,       // DAC groups stuck on the dummy side
+    input  logic       dead,               // output frozen at its level when this rises
+    input  logic       stuck_light,        // comparator output held at 1
+    input  logic       stuck_dark,         // comparator output held at 0
     output logic       comp,
     output real        vout                // V, output at the last clock edge
 );
@@ -31,18 +35,24 @@ module lunet_channel_beh #(
     real     start_voltage;
     realtime start_time;
     logic    unknown = 1'b1;
+    real     frozen;
 
     function automatic real output_at(realtime t);
+        if (dead === 1'b1) return frozen;
         return target + (start_voltage - target) * $exp(-(t - start_time) * 1e-9 / TAU);
     endfunction
 
     function automatic real settled_output();
         real correction;
-        correction = (2.0 * code - 63.0) * UNIT_CURRENT + (round ? 0.5 : -0.5) * UNIT_CURRENT;
+        correction = (2.0 * (code & ~dummy_groups) - 63.0) * UNIT_CURRENT + (round ? 0.5 : -0.5) * UNIT_CURRENT;
         return TRANSIMPEDANCE * (offset_current + ambient_current - correction);
     endfunction
 
-    always @(code, round, offset_current, ambient_current) begin
+    // DEAD STAGE
+    always @(posedge dead)
+        frozen = unknown ? 0.0 : target + (start_voltage - target) * $exp(-($realtime - start_time) * 1e-9 / TAU);
+
+    always @(code, round, offset_current, ambient_current, dummy_groups) begin
         if (^{code, round} === 1'bx) begin
             unknown = 1'b1;
         end else begin
@@ -73,7 +83,9 @@ module lunet_channel_beh #(
                 history[0] = (vout + COMP_OFFSET > threshold);
         end
 
-        comp <= #(COMP_DELAY) history[EXTRA_EDGES];
+        if (stuck_light === 1'b1)     comp <= #(COMP_DELAY) 1'b1;
+        else if (stuck_dark === 1'b1) comp <= #(COMP_DELAY) 1'b0;
+        else                          comp <= #(COMP_DELAY) history[EXTRA_EDGES];
     end
 
 endmodule

@@ -23,7 +23,9 @@ fi
 # SUMMARY
 samples=$(sed -n 's/^samples = \([0-9][0-9]*\)$/\1/p' "$log")
 unknown=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$log")
-if [ "$(printf '%s\n' "$samples" | grep -c .)" -ne 1 ] || [ "$(printf '%s\n' "$unknown" | grep -c .)" -ne 1 ]; then
+mismatches=$(sed -n 's/^enable_mismatches = \([0-9][0-9]*\)$/\1/p' "$log")
+if [ "$(printf '%s\n' "$samples" | grep -c .)" -ne 1 ] || [ "$(printf '%s\n' "$unknown" | grep -c .)" -ne 1 ] \
+    || [ "$(printf '%s\n' "$mismatches" | grep -c .)" -ne 1 ]; then
     echo "reset: no summary line in $log" >&2
     exit 1
 fi
@@ -32,5 +34,12 @@ if [ "$samples" -eq 0 ]; then
     exit 1
 fi
 
+# Under reset enable must follow the sleep pin.
+if [ "$mismatches" -ne 0 ]; then
+    echo "reset: enable off !sleep in $mismatches samples under reset" >&2
+    exit 1
+fi
+
 echo "samples = $samples"
+echo "enable_mismatches = $mismatches"
 echo "unknown_outputs = $unknown"
