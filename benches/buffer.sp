@@ -4,7 +4,7 @@ buffer driven by the post-amplifier and loaded by the comparator
 * The op-amp and DAC outputs of the bias block end in sources near their working levels.
 vdd vdd 0 {vdd}
 iref 0 ibias 10u
-xbias ibias vref ib_op_p ib_op_n ibn_post ibn_buf ibp ib_dac vdd 0 lunet_bias
+xbias ibias vdd vref ib_op_p ib_op_n ibn_post ibn_buf ibp ib_dac vdd 0 lunet_bias
 vop_p ib_op_p 0 0.7
 vop_n ib_op_n 0 0.7
 vdac ib_dac 0 0.7

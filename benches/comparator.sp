@@ -5,7 +5,7 @@ comparator driven by the post-amplifier and the buffer
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 iref 0 ibias 10u
-xbias ibias vref ib_op_p ib_op_n ibn_post ibn_buf ibp ib_dac vdd 0 lunet_bias
+xbias ibias vdd vref ib_op_p ib_op_n ibn_post ibn_buf ibp ib_dac vdd 0 lunet_bias
 vop_p ib_op_p 0 0.7
 vop_n ib_op_n 0 0.7
 vdac ib_dac 0 0.7

@@ -3,7 +3,7 @@ DAC block bench: unit current, full scale, steps, headroom, capacitance and nois
 * BIAS
 vdd vdd 0 {vdd}
 ibias 0 ibias 10u
-xbias ibias vref op_p op_n post buf comp ibn vdd 0 lunet_bias
+xbias ibias vdd vref op_p op_n post buf comp ibn vdd 0 lunet_bias
 vop_p op_p 0 0.7
 vop_n op_n 0 0.7
 vpost post 0 0.7

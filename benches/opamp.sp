@@ -4,7 +4,7 @@ lunet_opamp open loop with the load it sees in the TIA
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 ibias vdd ibias dc 10u
-xbias ibias vref ib_op_p ib_op_n ib_post ib_buf ib_comp ib_dac vdd 0 lunet_bias
+xbias ibias vdd vref ib_op_p ib_op_n ib_post ib_buf ib_comp ib_dac vdd 0 lunet_bias
 vpark_op ib_op_n 0 0
 vpark_post ib_post 0 0
 vpark_buf ib_buf 0 0

@@ -3,7 +3,7 @@ lunet_tia with channel loads, transimpedance, loop gain and noise
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 10u
-xbias ibias vref ib_op_p ib_op_n ib_post ib_buf ib_comp ib_dac vdd 0 lunet_bias
+xbias ibias vdd vref ib_op_p ib_op_n ib_post ib_buf ib_comp ib_dac vdd 0 lunet_bias
 vpark_post ib_post 0 0
 vpark_buf ib_buf 0 0
 vpark_dac ib_dac 0 0

@@ -34,8 +34,6 @@ PORTS = {"B": (2, -0.35), "C": (2, 0.55), "D": (1, -0.35), "E": (1, 0.55), "F": 
 
 # NMOS MIRROR
 # A BB CC A on one strip: the diode xn0 at both ends, xn1 and xn2 one pitch either side of the centre.
-# The free area above the mirror, west of the capacitor, is kept for the sleep switches of ibias,
-# pbias and ib_comp; those of the other outputs go east of the output straps.
 N_Y = 2.9
 N_X = 9.29
 N_COLUMNS = ["ibias", "vss", "pbias", "vss", "ib_comp", "vss", "ibias"]
@@ -49,6 +47,27 @@ RES_LENGTH = 37.6
 RES_WIDTH = 0.35
 RES_PITCH = 0.8
 REPLICA_X = RES_X - 0.395  # drain column of xn3, so its gate sits under the resistor
+
+# SLEEP SWITCHES
+# The ibias switch and the inverter's NMOS share a strip above the mirror, and the pbias and ib_comp
+# switches share one with the inverter's PMOS in a small n-well above that. The switches of the
+# NMOS-fed outputs sit east of the output straps, two to a strip, between the runs that they pull down.
+SWITCH_LENGTH = 1.0
+SWITCH_P = (9.0, 14.0)  # lower left corners of the diffusion
+SWITCH_N = (SWITCH_P[0] + 2 * (SWITCH_LENGTH + 0.29), 9.0)  # both inverter drains on one column
+SWITCH_N_COLUMNS = ["sleep", "vss", "ibias"]
+SWITCH_P_COLUMNS = ["pbias", "vdd", "sleep", "vdd", "ib_comp"]
+SWITCH_BUS = (0.25, 0.75)  # met2 bus over a 1 um strip
+ENABLE_Y = (12.0, 12.5)
+ENABLE_X = 9.1  # west end of the met1 run to the gates
+SLEEP_Y = (11.0, 11.45)  # met1 run east to the output switches
+SWITCH_VSS_X = (25.75, 26.05)  # met1 down to the ring, between the mirror and the ib_comp riser
+EAST_X = 57.95
+EAST_WIDTH = 0.42
+EAST_LENGTH = 0.5
+EAST_STRIPS = ((40.5, "D", "E"), (46.5, "B", "C"))
+EAST_SLEEP_X = (57.45, 57.75)
+EAST_VSS_X = (60.2, 60.5)
 
 # CAPACITOR
 CAP_X = 28.5
@@ -150,6 +169,86 @@ def nmos(cell):
     pin(cell, "met2", "ib_comp", WIDTH - 1.0, IB_COMP_Y[0], WIDTH, IB_COMP_Y[1])
 
 
+def sleep_switches(cell):
+    x, y = SWITCH_N
+    lower = transistors(cell, x, y, "nfet", 1.0, SWITCH_LENGTH, SWITCH_N_COLUMNS, [([0], 1, True, 0), ([1], 1, True, 0)])
+    x, y = SWITCH_P
+    upper = transistors(cell, x, y, "pfet", 1.0, SWITCH_LENGTH, SWITCH_P_COLUMNS, [(range(4), -1, True, 0)])
+    sleep_x, vss_x, ibias_x = lower
+    low, high = SWITCH_N[1] + SWITCH_BUS[0], SWITCH_N[1] + SWITCH_BUS[1]
+    p_low, p_high = SWITCH_P[1] + SWITCH_BUS[0], SWITCH_P[1] + SWITCH_BUS[1]
+    n_top, p_top = SWITCH_N[1] + 1.0, SWITCH_P[1] + 1.0
+
+    # n-well with its tap on vdd, joined to the vdd line brought down on met3
+    right = upper[-1] + 0.145
+    tap(cell, SWITCH_P[0] - 0.25, p_top + 0.6, right + 0.25, p_top + 1.01, "n", metal=True)
+    rect(cell, "nwell", SWITCH_P[0] - 0.45, SWITCH_P[1] - 0.25, right + 0.45, p_top + 1.2)
+    for x, name in zip(upper, SWITCH_P_COLUMNS):
+        if name == "vdd":
+            rect(cell, "met1", x - 0.13, p_top - 0.09, x + 0.13, p_top + 0.7)
+    rect(cell, "met1", VDD_X[0], p_top + 0.6, SWITCH_P[0], p_top + 1.01)
+    stack(cell, VDD_X[0], p_top + 0.5, VDD_X[1], p_top + 1.1, "met1", "met3")
+    rect(cell, "met3", VDD_X[0], p_top + 0.5, VDD_X[1], ROWS[0][0] + 0.3)
+
+    # pbias west to its line, ib_comp east to its riser
+    bus(cell, upper, SWITCH_P_COLUMNS, "pbias", p_low, p_high, PBIAS_X[0], upper[0] + 0.2)
+    cuts(cell, "via1", PBIAS_X[0], p_low, PBIAS_X[1], p_high, 0.085)
+    bus(cell, upper, SWITCH_P_COLUMNS, "ib_comp", p_low, p_high, upper[-1] - 0.2, IB_COMP_X[1])
+
+    # ibias straight down onto the master's gate bar
+    _, _, bar, _ = gate_bar([N_X], 2.0, [0], N_Y, 2.0, 1)
+    rect(cell, "met1", ibias_x - 0.13, bar, ibias_x + 0.13, SWITCH_N[1] + 0.09)
+
+    # vss on a bus over the strip, out east and down to the ring, with a p-tap beside the strip
+    tap_x = ibias_x + 0.445
+    tap(cell, tap_x, SWITCH_N[1], tap_x + 0.41, n_top, "p", metal=True)
+    cuts(cell, "via1", tap_x, low, tap_x + 0.41, high, 0.085)
+    bus(cell, lower, SWITCH_N_COLUMNS, "vss", low, high, vss_x - 0.2, SWITCH_VSS_X[1])
+    cuts(cell, "via1", SWITCH_VSS_X[0], low, SWITCH_VSS_X[1], high, 0.075)
+    rect(cell, "met1", SWITCH_VSS_X[0], 0.1, SWITCH_VSS_X[1], high)
+
+    # inverter output on a met2 riser from drain to drain, joined by the ibias switch's gate
+    rect(cell, "met2", sleep_x - 0.135, low, sleep_x + 0.135, p_high)
+    cuts(cell, "via1", sleep_x - 0.075, low, sleep_x + 0.075, high, 0.085)
+    cuts(cell, "via1", sleep_x - 0.075, p_low, sleep_x + 0.075, p_high, 0.085)
+    start, end, pad, _ = gate_bar(lower, SWITCH_LENGTH, [1], SWITCH_N[1], 1.0, 1)
+    rect(cell, "met1", start, pad, end, SLEEP_Y[1])
+    cuts(cell, "via1", start, SLEEP_Y[0], end, SLEEP_Y[1], 0.085)
+    rect(cell, "met2", sleep_x - 0.135, SLEEP_Y[0], end, SLEEP_Y[1])
+
+    # sleep east under the capacitor to the output switches
+    rect(cell, "met1", start, SLEEP_Y[0], EAST_SLEEP_X[1], SLEEP_Y[1])
+    rect(cell, "met1", EAST_SLEEP_X[0], SLEEP_Y[0], EAST_SLEEP_X[1], EAST_STRIPS[-1][0])
+
+    # enable from the west pin to both gate bars
+    start, end, pad, _ = gate_bar(lower, SWITCH_LENGTH, [0], SWITCH_N[1], 1.0, 1)
+    _, _, _, p_bar = gate_bar(upper, SWITCH_LENGTH, [0], SWITCH_P[1], 1.0, -1)
+    rect(cell, "met1", start, pad, end, p_bar)
+    rect(cell, "met1", ENABLE_X, ENABLE_Y[0], end, ENABLE_Y[1])
+    stack(cell, ENABLE_X, ENABLE_Y[0], ENABLE_X + 0.4, ENABLE_Y[1], "met1", "met2")
+    rect(cell, "met2", 0.0, ENABLE_Y[0], ENABLE_X + 0.4, ENABLE_Y[1])
+    pin(cell, "met2", "enable", 0.0, ENABLE_Y[0], 1.0, ENABLE_Y[1])
+
+
+def output_switches(cell):
+    # drains up to their outputs' runs, the shared source up and east to a vss line down to the ring
+    runs = {letter: ROWS[row][0] + offset for letter, (row, offset) in PORTS.items()}
+    for y, first, second in EAST_STRIPS:
+        columns = [NETS[first], "vss", NETS[second]]
+        centres = transistors(cell, EAST_X, y, "nfet", EAST_WIDTH, EAST_LENGTH, columns, [([0, 1], -1, True, 0)])
+        start, _, bar_low, bar_high = gate_bar(centres, EAST_LENGTH, [0, 1], y, EAST_WIDTH, -1)
+        rect(cell, "met1", EAST_SLEEP_X[0], bar_low, start, bar_high)
+        for x, letter in ((centres[0], first), (centres[2], second)):
+            rect(cell, "met1", x - 0.145, y + 0.09, x + 0.145, runs[letter] + 0.5)
+            cuts(cell, "via1", x - 0.075, runs[letter], x + 0.075, runs[letter] + 0.5, 0.085)
+        source = y + EAST_WIDTH + 0.4
+        rect(cell, "met1", centres[1] - 0.145, y + 0.09, centres[1] + 0.145, source + 0.5)
+        cuts(cell, "via1", centres[1] - 0.075, source, centres[1] + 0.075, source + 0.5, 0.085)
+        rect(cell, "met2", centres[1] - 0.145, source, EAST_VSS_X[1], source + 0.5)
+        cuts(cell, "via1", EAST_VSS_X[0], source, EAST_VSS_X[1], source + 0.5, 0.075)
+    rect(cell, "met1", EAST_VSS_X[0], 0.1, EAST_VSS_X[1], EAST_STRIPS[-1][0] + EAST_WIDTH + 0.9)
+
+
 def replica(cell):
     # xn3 under the resistor, its gate bar joined to the bottom head
     x0 = REPLICA_X - 0.145
@@ -197,6 +296,8 @@ def main(path):
 
     pmos(top)
     nmos(top)
+    sleep_switches(top)
+    output_switches(top)
     replica(top)
     filter_capacitor(top)
 

@@ -133,7 +133,7 @@ vdd vdd 0 {vdd}
 iref 0 ibias 10u
 rref ibias 0 10meg
 cref ibias 0 1p
-xbias ibias vref ib_op_p ib_op_n ib_post ib_buf ib_comp ib_dac vdd 0 lunet_bias
+xbias ibias vdd vref ib_op_p ib_op_n ib_post ib_buf ib_comp ib_dac vdd 0 lunet_bias
 """
 
 
