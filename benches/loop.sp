@@ -2,7 +2,7 @@ LUNET transimpedance loop gain, both halves
 .include circuits/lunet_afe.spice
 .include benches/fixture.sp
 
-xdut pd ibias clk c5 c4 c3 c2 c1 c0 round guard outp outn comp amp_p amp_n fb_p fb_n vdd 0 lunet_afe_open
+xdut pd ibias vdd clk c5 c4 c3 c2 c1 c0 round guard outp outn comp amp_p amp_n fb_p fb_n vdd 0 lunet_afe_open
 xfixture pd ibias outp outn 0 lunet_fixture
 xtrim clk c5 c4 c3 c2 c1 c0 round guard vdd 0 lunet_trimmed
 vdd vdd 0 {vdd}

@@ -15,12 +15,12 @@ aclk [clk_buf rst_buf comp_buf track_buf test_buf sleep_buf] [clk_d rst_d comp_d
 
 * CALIBRATION LOGIC
 acal [clk_d rst_d comp_d track_d test_d sleep_d]
-+ [code5_d code4_d code3_d code2_d code1_d code0_d round_d done_d guard_d over_d pass_d fault_d enable_d] calibration
++ [code5_d code4_d code3_d code2_d code1_d code0_d round_d done_d guard_d over_d pass_d fault_d bias_off_d] calibration
 .model calibration d_cosim(simulation="ivlng" sim_args=["$ROOT/build/lunet_cal.vvp"])
 
 * OUTPUTS
-aout [code5_d code4_d code3_d code2_d code1_d code0_d round_d done_d guard_d over_d pass_d fault_d enable_d]
-+ [code5_a code4_a code3_a code2_a code1_a code0_a round_a done_a guard_a over_a pass_a fault_a enable_a] to_analog
+aout [code5_d code4_d code3_d code2_d code1_d code0_d round_d done_d guard_d over_d pass_d fault_d bias_off_d]
++ [code5_a code4_a code3_a code2_a code1_a code0_a round_a done_a guard_a over_a pass_a fault_a bias_off_a] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 xbuf5 code5_a vss vss vdd vdd code5 sky130_fd_sc_hd__buf_1
 xbuf4 code4_a vss vss vdd vdd code4 sky130_fd_sc_hd__buf_1
@@ -34,5 +34,5 @@ xbufguard guard_a vss vss vdd vdd guard sky130_fd_sc_hd__buf_1
 xbufover over_a vss vss vdd vdd overrange sky130_fd_sc_hd__buf_1
 xbufpass pass_a vss vss vdd vdd pass sky130_fd_sc_hd__buf_1
 xbuffault fault_a vss vss vdd vdd fault sky130_fd_sc_hd__buf_1
-xbufenable enable_a vss vss vdd vdd enable sky130_fd_sc_hd__buf_1
+xinvenable bias_off_a vss vss vdd vdd enable sky130_fd_sc_hd__inv_1  ; enable crosses inverted, see the shell
 .ends

@@ -2,7 +2,7 @@ LUNET input-referred noise
 .include circuits/lunet_afe.spice
 .include benches/fixture.sp
 
-xdut pd ibias clk c5 c4 c3 c2 c1 c0 round guard outp outn comp vdd 0 lunet_afe
+xdut pd ibias vdd clk c5 c4 c3 c2 c1 c0 round guard outp outn comp vdd 0 lunet_afe
 xfixture pd ibias outp outn 0 lunet_fixture
 xtrim clk c5 c4 c3 c2 c1 c0 round guard vdd 0 lunet_trimmed
 vdd vdd 0 {vdd}

@@ -4,7 +4,7 @@ LUNET channel following an ambient ramp with background re-trim
 .include benches/lunet_logic.sp
 .param drift=0.5u
 
-xdut pd ibias clk c5 c4 c3 c2 c1 c0 round guard outp outn comp vdd 0 lunet_afe
+xdut pd ibias enable clk c5 c4 c3 c2 c1 c0 round guard outp outn comp vdd 0 lunet_afe
 xfixture pd ibias outp outn 0 lunet_fixture
 xclocks clk rst_n 0 lunet_clocks
 xlogic clk rst_n comp track 0 0 c5 c4 c3 c2 c1 c0 round done guard overrange pass fault enable vdd 0 lunet_logic

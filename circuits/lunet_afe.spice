@@ -1,7 +1,7 @@
-.subckt lunet_afe_open pd ibias clk code5 code4 code3 code2 code1 code0 round guard outp outn comp amp_p amp_n fb_p fb_n vdd vss
+.subckt lunet_afe_open pd ibias enable clk code5 code4 code3 code2 code1 code0 round guard outp outn comp amp_p amp_n fb_p fb_n vdd vss
 
 * BIAS
-xbias ibias vref ib_op_p ib_op_n ib_post ib_buf ib_comp ib_dac vdd vss lunet_bias
+xbias ibias enable vref ib_op_p ib_op_n ib_post ib_buf ib_comp ib_dac vdd vss lunet_bias
 
 * SIGNAL PATH
 xtia vref pd sum_n amp_p amp_n fb_p fb_n ib_op_p ib_op_n vdd vss lunet_tia
@@ -30,7 +30,7 @@ cw_comp comp vss 5f
 
 .ends lunet_afe_open
 
-.subckt lunet_afe pd ibias clk code5 code4 code3 code2 code1 code0 round guard outp outn comp vdd vss
+.subckt lunet_afe pd ibias enable clk code5 code4 code3 code2 code1 code0 round guard outp outn comp vdd vss
 * Each op-amp output meets its feedback network here, outside lunet_tia, so the loop bench can open it.
-xcore pd ibias clk code5 code4 code3 code2 code1 code0 round guard outp outn comp tia_p tia_n tia_p tia_n vdd vss lunet_afe_open
+xcore pd ibias enable clk code5 code4 code3 code2 code1 code0 round guard outp outn comp tia_p tia_n tia_p tia_n vdd vss lunet_afe_open
 .ends lunet_afe

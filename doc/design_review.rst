@@ -6,8 +6,8 @@ as a concrete failing case. The table keeps each case, its severity, the fix tak
 and the run that covers it. Runs named ``signoff sim BENCH`` are made with
 ``signoff sim signoff/lunet.toml BENCH --corner CORNER``; ``make review`` runs the block benches at
 all five corners. The T cases come from a second reading, of the background re-trim and of
-drawing every block, and the V cases from a fourth, of the top level, its LEF and the metal of
-each block, both made in the same way.
+drawing every block, the U cases from a third, of the self-test and sleep, and the V cases from a
+fourth, of the top level, its LEF and the metal of each block, all made in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +169,66 @@ each block, both made in the same way.
      - The row holds each output current within 10% of nominal and vref from 0.80 to 1.10 V.
      - Not built yet: lunet_bias is not drawn. The ``bias`` bench on its extraction at every
        corner once it is.
+   * - U1
+     - ss_cold, 2.5 uA, wake after 5 cycles. The DAC's cascode rail (1 pF through about
+       120 kOhm and the reference's degeneration, a time constant of 260 to 360 ns after about
+       250 ns of charging) leaves Iu 14 to 17% low at the bit-4 decision, so trial 48 reads light
+       and the search ends at 48 in place of 46, -20 mV (-25 mV at ss_hot) once the rail settles.
+     - blocks the residual after wake
+     - The wake waits 14 cycles, so the rail is within 1% at the bit-3 decision, and ``done``
+       comes 2.8 us after ``sleep`` falls. ``ib_dac`` floats in sleep.
+     - Rows ``modes_wake_time`` and ``modes_wake_residual`` on the ``modes`` bench at every
+       corner, at 2.7 uA, inside the failing window.
+   * - U2
+     - tt, 2.5 uA, DAC group 2 stuck on the dummy side. The search ends at 47 (acting as 43),
+       every dark sample reads light at 25 mV, and a test D at k + 6 reads dark, so the self-test
+       passes a channel that reads a blocked beam as clear.
+     - blocks the self-test's purpose
+     - Step D runs at k itself with ``guard`` high and the rounding cell on the signal side, so
+       it fails whenever a dark sample would read light.
+     - The ``logic`` bench's stuck-group lane, which catches the planted fault
+       ``selftest_dark_step_above_trim``; ``modes`` and ``lost_bias`` on transistors.
+   * - U3
+     - ss_cold at the rated 0.085 uA/us: a complete re-trim, then a self-test gap, then a
+       re-trim cut by the host. The dark sample 2.5 us after the last test B sits at 17.3 mV
+       against the 15.8 mV threshold, the failure of T1.
+     - blocks the re-trim at its rated drift
+     - Host rule: at most one gap on a self-test or a cut re-trim between two complete
+       re-trims.
+     - The ``logic`` bench's self-tests among re-trims at the rated drift; the host rules in
+       the datasheet.
+   * - U4
+     - ``sleep`` high, ``clk`` stopped, a reset pulse. A registered ``enable`` reset high turns
+       the bias on (about 4 mW) with no clock to turn it off, reset low delays every power-on
+       calibration past 2 us, and no reset leaves it unknown in the reset test.
+     - blocks sleep under reset or the calibration time
+     - ``enable = run ? awake : !sleep``, with ``awake`` reset high.
+     - The ``reset`` bench with ``sleep`` and ``test`` at 0, 1 and x; the ``logic`` bench's reset
+       in sleep; the cal rows unchanged.
+   * - U5
+     - Sleep as first planned, with the standby current read in the first microseconds. Each
+       block's floating diode node decays as C n Ut / t through mirrors of up to 64, so the
+       supply draws 4 to 5 uA at 1 us, and 2.5 uA of ambient flowing back into ``vdd`` through the
+       op-amp output would hide up to 3.5 uA of real standby current.
+     - blocks the standby row, or passes it falsely
+     - lunet_bias pulls each current output to its block's rail in sleep. The standby current is
+       averaged over the last 0.5 us of a sleep of at least 2 us, with the ambient stopped in
+       that window.
+     - ``modes`` prints ``standby_ua`` at every corner, with the row ``modes_standby`` at tt.
+   * - U6
+     - ``test`` rising in a re-trim, before ``done`` after a wake, or cut by the host or by
+       ``sleep``: no verdict, ``fault`` stays low, and a dropped test reads as a pass.
+     - erodes the self-test's use
+     - A ``pass`` output, cleared when a test is asked for, at reset and in sleep, and set only
+       by a passing verdict.
+     - The ``logic`` bench's dropped-test lanes; the ``reset`` bench.
+   * - U7
+     - CI time. The spec stage used about 8,550 CPU seconds at 73% of 8 cores, and six new runs
+       of 150 s add about 150 s of wall time.
+     - erodes CI time
+     - The lost-bias case stays one short run at tt, and the modes deck stays under 180 CPU
+       seconds.
+     - CI's time and the CPU of each deck in the README.
    * - V1
      - The two post-amplifier faults edit only the schematic. Once the post-amplifier is drawn,
        ``ac`` and the model bench simulate its extraction, so neither fault moves a figure and the

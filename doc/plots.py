@@ -92,6 +92,37 @@ def track():
     figure.savefig(os.path.join(ROOT, "doc", "track.png"), dpi=90)
 
 
+# SLEEP, WAKE AND SELF-TEST
+def modes():
+    folder = simulate("modes", "tt")
+    time, columns = real_vectors(os.path.join(folder, "modes.txt"), 11)
+    clock, comp, done, test, passed, fault, light, difference, code, enable, rounding = columns
+    microseconds = [moment * 1e6 for moment in time]
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 5.2), sharex=True,
+                                                  gridspec_kw={"height_ratios": [2, 1, 1.6]})
+    upper.plot(microseconds, [value * 1e3 for value in difference], linewidth=0.8)
+    upper.set_ylabel("outp - outn (mV)")
+    upper.set_ylim(-80, 80)
+    upper.grid(True, alpha=0.3)
+    upper.set_title("Sleep, wake and self-test at tt, 2.7 uA ambient, drawn blocks extracted (modes bench)",
+                    fontsize=9)
+    middle.step(microseconds, code, where="post", linewidth=0.8)
+    middle.set_ylabel("code")
+    middle.set_ylim(-2, 65)
+    middle.grid(True, alpha=0.3)
+    traces = (("enable", enable), ("done", done), ("test", test), ("pass", passed), ("comp", comp))
+    for index, (name, values) in enumerate(traces):
+        lower.plot(microseconds, [value / max(clock) + 1.5 * index for value in values], linewidth=0.8, label=name)
+    lower.plot(microseconds, [value * 1e6 + 1.5 * len(traces) for value in light], linewidth=0.8,
+               label="light pulse (uA)")
+    lower.set_xlabel("Time (us)")
+    lower.set_ylim(-0.3, 1.5 * len(traces) + 1.3)
+    lower.set_yticks([])
+    lower.legend(loc="upper left", fontsize=7, ncol=3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "modes.png"), dpi=90)
+
+
 # MODEL AGAINST TRANSISTORS
 def response_db(path):
     """|outp - outn| in dB from an ac table of the model bench: frequency, then two complex columns."""
@@ -168,6 +199,7 @@ if __name__ == "__main__":
     transimpedance()
     channel()
     track()
+    modes()
     model_agreement()
     core_layout()
     row_layout(("lunet_postamp", "lunet_buffer", "lunet_comparator"), "signal_path.png", 760, 300)

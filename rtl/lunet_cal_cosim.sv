@@ -3,7 +3,7 @@
 
 module lunet_cal_cosim (
     input  logic [5:0]  inputs,   // clk, rst_n, comp, track, test, sleep
-    output logic [12:0] outputs   // code[5:0], round, done, guard, overrange, pass, fault, enable
+    output logic [12:0] outputs   // code[5:0], round, done, guard, overrange, pass, fault, !enable
 );
 
     logic [5:0] code;
@@ -32,6 +32,9 @@ module lunet_cal_cosim (
         .enable    (enable)
     );
 
-    assign outputs = {code, round, done, guard, overrange, pass, fault, enable};
+    // enable leaves inverted and is inverted again in transistors. Every digital output stands at 0
+    // in the operating point before the logic's first event, and the bias must already be on there,
+    // as after a long reset with sleep low.
+    assign outputs = {code, round, done, guard, overrange, pass, fault, !enable};
 
 endmodule
