@@ -341,6 +341,96 @@ class TrackErrors(unittest.TestCase):
         self.assertNotIn("errors", result.stdout)
 
 
+# SLEEP, WAKE AND SELF-TEST
+class Modes:
+    """Synthetic modes record: done before the sleep and again at 7.35 us, a test gap from 7.752 us
+    whose steps are registered at 8.05 and 8.25 us, and a 1 us pulse from 8.452 to 8.852 us."""
+
+    def __init__(self, vdd=1.8, light_step=True, dark_step=False, passed=True, fault=False, wrong=()):
+        self.vdd, self.light_step, self.dark_step = vdd, light_step, dark_step
+        self.passed, self.fault, self.wrong = passed, fault, set(wrong)
+        self.stop = 9.25e-6
+
+    def level(self, flag):
+        return self.vdd if flag else 0.0
+
+    def light(self, moment):
+        return 1e-6 if 8.452e-6 <= moment < 8.852e-6 else 0.0
+
+    def test(self, moment):
+        return self.level(7.752e-6 <= moment < 8.352e-6)
+
+    def decision(self, moment):
+        if 7.85e-6 < moment < 8.05e-6:
+            return self.light_step
+        if 8.05e-6 < moment < 8.25e-6:
+            return self.dark_step
+        return self.light(moment) > 0
+
+    def record(self):
+        times = [index * STEP for index in range(int(self.stop / STEP))]
+        clock = [self.vdd if ((moment - PERIOD / 2) % PERIOD) < PERIOD / 2 else 0.0 for moment in times]
+        done = [self.level(1.85e-6 < moment < 2.15e-6 or moment > 7.35e-6) for moment in times]
+        comp, state, fall = [], 0.0, 0
+        for index, moment in enumerate(times):
+            if index and clock[index - 1] > 0 and clock[index] == 0:
+                fall += 1
+                state = self.level(self.decision(moment) != (fall in self.wrong))
+            comp.append(state)
+        passed = [self.level(self.passed and moment > 8.25e-6) for moment in times]
+        fault = [self.level(self.fault and moment > 8.25e-6) for moment in times]
+        light = [self.light(moment) for moment in times]
+        difference = [-0.002 + 0.047 * value * 1e6 for value in light]
+        flat = [0.0 for moment in times]
+        return (times, clock, comp, done, [self.test(moment) for moment in times], passed, fault, light,
+                difference, flat, flat, flat)
+
+    def write(self, folder):
+        columns = self.record()
+        with open(os.path.join(folder, "modes.txt"), "w") as handle:
+            for row in zip(*columns):
+                handle.write(" ".join(f"{row[0]:.6e} {value:.6e}" for value in row[1:]) + "\n")
+
+
+class ModesErrors(unittest.TestCase):
+    def judge(self, modes):
+        with tempfile.TemporaryDirectory() as folder:
+            modes.write(folder)
+            return run("modes_errors.py", folder, "1e-6", "4.55e-6")
+
+    def figures(self, modes):
+        result = self.judge(modes)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return figures(result.stdout)
+
+    def test_clean_record(self):
+        found = self.figures(Modes())
+        self.assertEqual(found["test_errors"], 0)
+        self.assertEqual(found["errors"], 0)
+        # four dark reads before the test, the first read after the gap, three in the pulse
+        # (its first decision excused) and one after it (the first after the falling edge excused)
+        self.assertEqual(found["samples"], 9)
+        self.assertEqual(found["dark_samples"], 6)
+        self.assertAlmostEqual(found["dark_max_mv"], -2.0, places=2)
+
+    def test_each_wrong_step_and_verdict_counts(self):
+        self.assertEqual(self.figures(Modes(light_step=False))["test_errors"], 1)
+        self.assertEqual(self.figures(Modes(dark_step=True))["test_errors"], 1)
+        self.assertEqual(self.figures(Modes(passed=False, fault=True))["test_errors"], 2)
+        self.assertEqual(self.figures(Modes(light_step=False, passed=False, fault=True))["test_errors"], 3)
+
+    def test_reads_in_the_test_gap_are_not_counted(self):
+        # falls 79 to 83 lie in the test gap, fall 84 is read at the first edge after test falls,
+        # and fall 40 comes before the wake
+        found = self.figures(Modes(wrong=(40, 79, 80, 81, 82, 83, 84)))
+        self.assertEqual(found["errors"], 0)
+        self.assertEqual(self.figures(Modes(wrong=(76,)))["errors"], 1)
+
+    def test_missing_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertNotEqual(run("modes_errors.py", folder, "1e-6", "4.55e-6").returncode, 0)
+
+
 # NOISE SHARES
 class NoiseShares(unittest.TestCase):
     TOTALS = """onoise_total = 5.0e-04
