@@ -126,8 +126,9 @@ records: setup logic layout model
 	python3 model/records.py drift
 
 # DATASHEET PLOTS
+# PLOTS = "modes track" makes only those
 plots: setup-plots logic layout
-	python3 doc/plots.py
+	python3 doc/plots.py $(PLOTS)
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ LUNET self-test after the bias reference is lost
 .include benches/lunet_logic.sp
 
 xdut pd ibias enable clk c5 c4 c3 c2 c1 c0 round guard outp outn comp vdd 0 lunet_afe
-xclocks clk rst_n 0 lunet_clocks
+xclocks clk rst_n 0 lunet_clocks release=0.1u
 xlogic clk rst_n comp track test sleep c5 c4 c3 c2 c1 c0 round done guard overrange pass fault enable vdd 0 lunet_logic
 vtrack track 0 0  ; re-trim off
 vsleep sleep 0 0
@@ -12,9 +12,9 @@ vdd vdd 0 {vdd}
 iamb 0 pd 2.5u
 
 * PHOTODIODE, REFERENCE AND LOADS
-* As in lunet_fixture, with the reference stopped by a 1 ns edge 150 ns after done.
+* As in lunet_fixture, with the reference stopped by a 1 ns edge 150 ns after done at 1.65 us.
 cpd pd 0 1p
-iref 0 ibias pwl(0 10u 2.0u 10u 2.001u 0)
+iref 0 ibias pwl(0 10u 1.8u 10u 1.801u 0)
 rref ibias 0 10meg
 cref ibias 0 1p
 cload_p outp 0 200f
@@ -22,23 +22,23 @@ cload_n outn 0 200f
 
 * SELF-TEST
 * One 600 ns gap, 0.55 us after the reference stops
-vtest test_source 0 pwl(0 0 2.552u 0 2.553u {vdd} 3.152u {vdd} 3.153u 0)
+vtest test_source 0 pwl(0 0 2.352u 0 2.353u {vdd} 2.952u {vdd} 2.953u 0)
 rtest test_source test 1k
 
 .control
 set num_threads=1
 save v(clk) v(comp) v(done) v(test) v(pass) v(fault) v(outp) v(outn)
 option klu chgtol=3e-14
-tran 0.5n 3.2u 0 20n
+tran 0.5n 2.9u 0 20n
 let half = vecmax(v(clk)) / 2
 let last = length(v(clk)) - 1
 let fault = v(fault)[last] gt half
 let pass = v(pass)[last] gt half
 echo "fault = $&fault"
 echo "pass = $&pass"
-* Steps L and D as registered at 2.85 and 3.05 us
-meas tran light_step find v(comp) at=2.849u
-meas tran dark_step find v(comp) at=3.049u
+* Steps L and D as registered at 2.65 and 2.85 us
+meas tran light_step find v(comp) at=2.649u
+meas tran dark_step find v(comp) at=2.849u
 let light_read = light_step gt half
 let dark_read = dark_step gt half
 echo "light_read = $&light_read"

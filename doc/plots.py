@@ -195,12 +195,19 @@ def row_layout(names, picture, width, height):
     save_layout(path, picture, width, height)
 
 
+PLOTS = {
+    "transimpedance": transimpedance,
+    "channel": channel,
+    "track": track,
+    "modes": modes,
+    "model_agreement": model_agreement,
+    "core_layout": core_layout,
+    "signal_path": lambda: row_layout(("lunet_postamp", "lunet_buffer", "lunet_comparator"), "signal_path.png", 760, 300),
+    "calibration_blocks": lambda: row_layout(("lunet_dac", "lunet_bias"), "calibration_blocks.png", 760, 420),
+}
+
+
 if __name__ == "__main__":
-    transimpedance()
-    channel()
-    track()
-    modes()
-    model_agreement()
-    core_layout()
-    row_layout(("lunet_postamp", "lunet_buffer", "lunet_comparator"), "signal_path.png", 760, 300)
-    row_layout(("lunet_dac", "lunet_bias"), "calibration_blocks.png", 760, 420)
+    # Every plot, or those named
+    for name in sys.argv[1:] or PLOTS:
+        PLOTS[name]()
