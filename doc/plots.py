@@ -116,9 +116,9 @@ def modes():
     lower.plot(microseconds, [value * 1e6 + 1.5 * len(traces) for value in light], linewidth=0.8,
                label="light pulse (uA)")
     lower.set_xlabel("Time (us)")
-    lower.set_ylim(-0.3, 1.5 * len(traces) + 1.3)
+    lower.set_ylim(-0.3, 1.5 * len(traces) + 3.0)
     lower.set_yticks([])
-    lower.legend(loc="upper left", fontsize=7, ncol=3)
+    lower.legend(loc="upper center", fontsize=7, ncol=6, handlelength=1.2, columnspacing=1.0)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "modes.png"), dpi=90)
 

@@ -7,25 +7,47 @@ buffer, and leaves as a differential voltage of about 48 kOhm (93.7 dBOhm) over 
 After reset the channel nulls its own offset and the ambient light with a 6-bit current-steering
 DAC, set by a successive-approximation search in SystemVerilog that reads a clocked comparator on
 the buffer output. While the host's light source is off it raises `track`, and the same logic
-re-trims the code by at most one step in each idle gap, so the channel follows ambient drift. It
-runs from 1.71 to 1.89 V over -40 to 125 C, with a 10 uA bias current and a 10 MHz clock from
-outside.
+re-trims the code by at most one step in each idle gap, so the channel follows ambient drift. In
+a gap the host may instead raise `test`, and the logic checks with the DAC alone that a light step
+reads light and the dark input dark, setting `pass` or `fault`. `sleep` turns every bias current
+off between bursts, and its fall starts a new calibration. The channel runs from 1.71 to 1.89 V
+over -40 to 125 C, with a 10 uA bias current and a 10 MHz clock from outside.
 
 ```
             ibias                                             clk      rst_n
               |                                                |         |
           lunet_bias --- vref and bias currents to every block |         |
-                                                               |         |
+              ^ enable, low in sleep, from lunet_cal           |         |
   pd ----+--[ lunet_tia: op-amp, Rf, Cf ]--+                   |         |
          |                                 +--[ lunet_postamp ]--[ lunet_buffer ]--+-- outp, outn
   dummy -+--[ lunet_tia: op-amp, Rf, Cf ]--+                                       |
   1 pF MIM                                                     [ lunet_comparator ]--- comp
          |                                                threshold step +15 mV  ^
          |                                                                guard  |
-         +--[ lunet_dac: 63 Iu + Iu/2, signal or dummy side ]<-- code, round --[ lunet_cal ]-- done, overrange
-                                                                                 ^
-                                                                               track
+         +--[ lunet_dac: 63 Iu + Iu/2, signal or dummy side ]<-- code, round --[ lunet_cal ]-- done, overrange,
+                                                                                 ^             pass, fault
+                                                                       track, test, sleep
 ```
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| pd | input | photodiode anode, the photocurrent flows into the chip |
+| ibias | input | 10 uA reference current into the chip |
+| clk | input | 10 MHz clock |
+| rst_n | input | active-low reset, calibration starts on its release |
+| outp, outn | output | differential output |
+| comp | output | comparator decision, 1 for light |
+| code[5:0], round | output | DAC code and rounding cell |
+| done | output | calibration complete |
+| overrange | output | with `done`, the code stands at 0 or 63 |
+| track | input | high in an idle gap with the light source off: re-trim |
+| test | input | high in an idle gap with the light source off: self-test |
+| pass | output | the last self-test passed, cleared when a test is asked for, at reset and in sleep |
+| fault | output | a self-test failed, held until reset |
+| sleep | input | high: every bias current off; on its fall the channel calibrates again |
+
+The host's rules for `track`, `test` and `sleep` are in the datasheet, section Host rules.
 
 ## Results
 
@@ -160,8 +182,15 @@ the design are known and left as they are:
   up or a reset runs a new calibration. `track` at x is a fault of the host: the simulated RTL
   gives no unknown output, but a gate netlist may.
 - The ff_cold runs of cal, channel and track break their CPU caps in CI, as above.
-- The calibration logic fills 79% of its 50 x 50 um core after the re-trim, and routes without
-  violations.
+- The calibration logic grew to 2441 um2 of cells with the self-test and sleep, and its core to
+  85 x 85 um, 41% full (79% of 50 x 50 um before), and routes without violations.
+- The standby current is 0.13 uA at tt, the only corner of its row, and 1.94 uA at ff_hot. The
+  ff_hot current was not traced to its devices.
+- A reset released with the bias just turned on, after power-up or after `sleep` falls under
+  reset, needs the 1.4 us of the wake wait first. This is a host rule in the datasheet, and no
+  bench simulates it: every bench starts from the operating point with the bias settled.
+- The sleep switches made the DAC block bench about 50% slower (its DC sweep converges slowly with
+  the switches off on the diode nodes), about 5 s a corner.
 - The post-amplifier's loads are mirrored about the degeneration on the axis (D A R B D), not
   interleaved. Split into series segments, each load gains about 255 Ohm of end resistance a
   segment, which took the gain from 3.50 to 3.73 at tt, so interleaving them needs shorter
@@ -213,7 +242,7 @@ list, `signoff/pending`, which also names every part of the specification not bu
 | `make pdcap` | the tia bench at five corners over 0 to 10 pF of photodiode |
 | `make model` | compiles the Verilog-A model into build/lunet_channel.osdi |
 | `make records` | the model's records: pulse trains, ambient steps, 200 calibrations a corner, and ambient drift and lamp flicker with re-trim, each running its benches afresh |
-| `make plots` | the datasheet plots, including the layouts of the core and the signal path |
+| `make plots` | the datasheet plots, including the layouts of the core and the signal path; `PLOTS=modes` makes one |
 
 ## Layout of the repository
 

@@ -27,9 +27,15 @@ signoff/lunet.toml BENCH --corner CORNER` on the commit given; "nominal" means `
 | done | output | calibration complete |
 | overrange | output | asserted with done while the code stands at 0 or 63, after the search or a re-trim, so the residual may lie outside the range |
 | track | input | high while the host's light source is off, so lunet_cal may re-trim the code |
+| test | input | high for one idle gap with the light source off, so lunet_cal runs a self-test |
+| pass | output | the last self-test passed, cleared when a test is asked for, at reset and in sleep |
+| fault | output | a self-test failed, held until reset |
+| sleep | input | high: every bias current is off, and on its fall the channel calibrates again |
 
 Inside the channel, lunet_cal drives the comparator's threshold step through `guard`, which is
-high after `done` except while a re-trim test runs.
+high after `done` except while a re-trim test runs, and lunet_bias through `enable`, which is low
+in sleep and follows the inverse of `sleep` during reset. Each reaches its block through a kit
+buffer cell.
 
 ## Operating conditions
 
@@ -107,7 +113,8 @@ The lower plot shows the search after reset release at 0.3 us: `comp` is registe
 edge, one bit is decided every two clock cycles, and `done` rises 1.55 us after release. The four
 1 uA pulses then read as light on every sample, and the slow ramp at the end finds the threshold,
 about 19 mV above the dark level. Both plots, and the track, model and layout plots below, are
-made by `make plots` (doc/plots.py) on commit d05ed13, with all blocks extracted.
+made by `make plots` (doc/plots.py) on commit 0f6bb3f, with all blocks extracted and the bias
+block's sleep switches drawn.
 
 ## Calibration
 
@@ -210,6 +217,119 @@ period of 80 us in place of 10 ms, a peak slope of 0.0785 uA/us, 125 times that 
 flicker of the same depth. The code followed it over 37 to 49 with no wrong read of 247 at any
 corner.
 
+## Self-test
+
+A safety light curtain must notice a receiver that can no longer see its beam. The host raises
+`test` in place of `track` for one idle gap with its light source off, and lunet_cal tests the
+channel with the DAC alone, since a lower code acts as light. A test starts only while lunet_cal
+is idle after `done`, one for each rising edge of `test`, and when `test` and `track` rise
+together the self-test takes the gap and no re-trim runs in it. Both steps are timed like one bit
+of the search, with `guard` high and the rounding cell on the signal side, so the comparator
+works at its real threshold.
+
+| Step | Code | Input seen | Registered | Must read |
+|---|---|---|---|---|
+| L | k - 6, at least 0 | 12 Iu (about 1.08 uA) of light | 2nd rising edge | light |
+| D | k | the calibrated dark input | 4th rising edge | dark |
+
+At the edge that registers D the code returns to k. A passing verdict sets `pass`, and a failing
+one sets `fault`, which stands until reset and through a sleep. The rising edge at which `test`
+is first sampled high clears `pass`, whether or not a test can start, so a test asked for during
+a search, a wake wait, a re-trim or in sleep is refused and leaves `pass` low. If `test` is low at
+any edge up to and including the one that registers D, k returns at that edge and no verdict is
+taken.
+
+## Sleep
+
+The host raises `sleep` to stop the channel between bursts. At the next rising edge lunet_cal
+drops `enable`, `done`, `guard` and `pass`, sets the code and the rounding cell to their reset
+values and stops any search, re-trim or self-test. `fault` and `overrange` keep their values. With
+`enable` low, lunet_bias takes its mirror gates to their rails, routes the 10 uA of `ibias` to
+`vss` and pulls each current output to the rail of the diode it feeds (`ib_op_p`, `ib_op_n`,
+`ib_post` and `ib_buf` to `vss`, `ib_comp` to `vdd`). `ib_dac` floats, because a tied DAC rail
+starts more slowly, and `vref` decays. The outputs are not valid in sleep.
+
+To wake, the host runs `clk` again and then drops `sleep`. At the next rising edge `enable` rises,
+lunet_cal waits 14 cycles for the DAC's cascode rail and runs the full search, and `done` rises on
+the 28th rising edge after `sleep` falls. The code from before the sleep is not reused, because
+the ambient light may have moved by any amount. During reset `enable` follows the pin
+(`enable = run ? awake : !sleep`, with `awake` reset high), so a reset in sleep leaves the bias
+off with the clock stopped, and a reset out of sleep keeps the calibration time of 1.55 us.
+
+## Host rules
+
+| Input | Rule |
+|---|---|
+| `track`, `test`, `sleep` | synchronous with `clk`, changed 2 to 10 ns after a rising edge and sampled on the next |
+| `track` | high for an idle gap (600 ns, six rising edges) while the light source is off |
+| `test` | in place of `track` for one gap, with the light source off, and high through at least five rising edges, the fifth registering step D |
+| `track` and `test` | at most one gap spent on a self-test or a cut re-trim between two complete re-trims, at the rated drift of 0.085 uA/us |
+| `comp` | read only while `track` and `test` are low, from the second rising edge after they fall, and a light pulse starts at least one cycle after they fall |
+| `pass` | read after each test gap, and a test counts only if `pass` is high and `fault` low |
+| `sleep` | `clk` may be held low from the second rising edge after `sleep` rises. To wake, `clk` runs for at least one rising edge with `sleep` high, then `sleep` falls, and the light source stays off until `done`, 2.8 us later |
+| `rst_n` | released with the bias on for at least 1.4 us, the wait of a wake, after power-up or after `sleep` falls with `rst_n` low |
+
+The benches start from the operating point, with the bias settled, and release reset with it on.
+The rule on `rst_n` after power-up or after a sleep ended under reset follows from the wake wait
+of design review U1 and is not simulated.
+
+## Modes bench
+
+The `modes` bench calibrates at 2.7 uA of ambient, inside the failing window of design review U1,
+with reset released at 0.1 us. `sleep` rises after `done` and the clock is held low from 1.92 to
+4.02 us. The ambient source stops from 2.5 us until the clock restarts, because in sleep the
+photocurrent lifts `pd` above `vdd` and returns into `vdd` through the op-amps, which hides the
+standby current, and the charge left on `pd` keeps returning for about 0.6 us after the source
+stops. The standby current is the mean current from `vdd` over the last 0.5 us with the clock
+low, 3.52 to 4.02 us, with `ibias` still driven. The clock then restarts, `sleep` falls at
+4.052 us, and the wake residual is the mean output 150 to 350 ns after `done`. A self-test gap
+follows 400 ns after `done`, then a 1 uA pulse of 400 ns a cycle after the gap, and the host
+reads `comp` as in the `track` bench, from `done` after the wake through the first dark decision
+after the pulse.
+
+| Figure (modes, nominal, all blocks extracted, 72ac838) | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Self-test errors: step L light, step D dark, `pass` 1, `fault` 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `sleep` falling to `done`, us | 2.799 | 2.799 | 2.799 | 2.799 | 2.799 | at most 3.0 |
+| Residual after the wake, mV | -2.06 | 1.76 | -2.20 | -1.91 | -4.08 | within 15 |
+| Wrong samples of 8 read after the wake | 0 | 0 | 0 | 0 | 0 | 0 |
+| Standby current, uA | 0.13 | 0.12 | 0.31 | 0.14 | 1.94 | at most 1 at tt |
+| Code after calibration, after the wake, at step L | 47, 47, 41 | 47, 47, 41 | 47, 47, 41 | 47, 47, 41 | 47, 47, 41 | |
+| Output at step L, less the threshold step, mV | 33.6 | 45.0 | 39.5 | 27.1 | 23.2 | |
+| Threshold step, less the output at step D, mV | 16.8 | 14.1 | 20.4 | 14.2 | 17.7 | |
+| CPU, s | 90.9 | 74.6 | 80.2 | 119.0 | 83.0 | 180 |
+
+The step outputs are the mean output over the 50 ns before the edge that registers each step,
+against the threshold steps of the comparator bench on its extraction (CI on 85f88ad). The
+standby current at ff_hot is over 1 uA, and the row holds it at tt only. It was not traced to its
+devices, and the bias block alone draws 1.35 nA of it (`bias` bench, nominal, lunet_bias extracted,
+on 9da3732, the commit of its sleep switches), against 0.11 nA at tt. The bias outputs return to
+within 1% 106 to 116 ns after `enable` rises at every corner, and `vref` within 1% in 387 to
+619 ns (same run), both well inside the 1.4 us wait.
+
+![Sleep, wake and self-test at tt](modes.png)
+
+The plot is made by `make plots PLOTS=modes` (doc/plots.py), which runs `signoff sim
+signoff/lunet.toml modes --corner tt --samples 0`, on commit 72ac838 with the plot's own legend
+moved, and with all blocks extracted.
+
+## What the self-test catches
+
+Step L gives 23 to 45 mV over the threshold step, so a healthy channel reads it with room to
+spare, and step D holds the channel exactly as it runs in the dark, so it fails whenever a dark
+sample would read light. The `lost_bias` bench calibrates at tt, stops the reference current with
+a 1 ns edge 150 ns after `done`, and runs a self-test 0.55 us later. `comp` reads dark at both
+steps, and the test fails with `fault` 1 and `pass` 0 (row at tt). The
+same run at the other four corners gave the same verdict (`signoff sim signoff/lunet.toml
+lost_bias`, 72ac838). The logic bench shows in its behavioural lanes that the test fails on a dead
+stage, on a comparator stuck at light or at dark, and on a DAC group stuck on the dummy side that
+lifts the dark output over the threshold step (design review U2).
+
+The self-test does not catch a gain loss of less than about half, which leaves step L over the
+threshold, nor a stuck unit group that leaves the dark output under the threshold step, nor a
+loss of bandwidth, because each step is decided 150 ns after its code changed. It checks the
+channel at the moment of the test only.
+
 ## Mismatch beyond the CI seeds
 
 `make yield` runs cal at ss_hot and ff_hot, with 0 and 4 uA of ambient, over 40 seeds (10001 to
@@ -300,8 +420,9 @@ fs_hot, ff_low_cold and ss_lowrc_hot and was discarded (design notes).
 Each drawn block is a short klayout.db script in `layout/` (`make layout`), built from the
 drawing functions of `layout/draw.py`, and is signed off by `signoff run signoff/BLOCK.toml` with
 zero DRC errors in KLayout and Magic, an LVS match and a capacitance-only extraction. Figures are
-from CI on 019bccf for the first four blocks and on 85f88ad for the DAC and the bias block, and
-from `signoff extract` on the same commits.
+from CI on 019bccf for the first four blocks, on 85f88ad for the DAC, and from `signoff run
+signoff/lunet_bias.toml` on 9da3732 for the bias block with its sleep switches, and from
+`signoff extract` on the same commits.
 
 | Block | Size, um | MOSFETs, of them shorted dummies | Resistors | Wiring | Worst current ratio | Worst supply drop at ss_cold |
 |---|---|---|---|---|---|---|
@@ -311,10 +432,10 @@ from `signoff extract` on the same commits.
 | lunet_buffer | 53.9 x 36.8 | 33, 8 | 0 | 155 fF | 0.31 | 0.5 mV on vdd, 0.2 mV on vss |
 | lunet_comparator | 78.3 x 54.5 | 79, 12 | 8 | 396 fF | 0.30 | 0.15 mV on vdd, 0.17 mV on vss |
 | lunet_dac | 209.4 x 149.9 | 201, 44 | 167 | 757 fF | 0.04 | under 0.1 uV on vss, no DC current on vdd |
-| lunet_bias | 61.4 x 57.0 | 61, 10 | 3 | 361 fF | 0.13 | 0.45 mV on vdd, 0.18 mV on vss |
+| lunet_bias | 61.4 x 57.0 | 71, 10 | 3 | 388 fF | 0.13 | 0.45 mV on vdd, 0.18 mV on vss |
 
-Magic extracts one transistor per finger, and the channel's analog blocks now hold 569 MOSFETs,
-102 of them shorted dummies, against 472 with the DAC and the bias block as schematics and 353
+Magic extracts one transistor per finger, and the channel's analog blocks now hold 579 MOSFETs,
+102 of them shorted dummies, against 569 before the sleep switches, 472 with the DAC and the bias block as schematics and 353
 with only the core drawn. Every matched strip ends in a dummy finger whose gate,
 source and drain sit on the strip's end net, which LVS drops as shorted and the simulation keeps.
 
@@ -362,10 +483,11 @@ source and drain sit on the strip's end net, which LVS drops as shorted and the 
   of the array's centre along the strips and 0.9 um across them. The NMOS mirror is one strip,
   A BB CC A, with the diode at both ends, so it is interdigitated rather than common-centroid.
   The vref replica sits under its 37.6 um shift resistor, with a dummy bar on each side, and
-  the 1.8 pF MIM fills the south-east corner. The free area north of the NMOS mirror and west of
-  the capacitor is kept for the sleep switches of ibias, pbias and ib_comp, and a strip east of
-  the output straps for the pull-downs of the other outputs, so that the sleep mode moves no
-  matched device.
+  the 1.8 pF MIM fills the south-east corner. The sleep switches sit where the first drawing kept
+  room for them, so no matched device moved: the inverter and the switches of ibias, pbias and
+  ib_comp north of the NMOS mirror, with the PMOS in their own n-well, and the four pull-downs of
+  the NMOS-fed outputs in two strips east of the output straps. `enable` enters on met2 at the
+  west edge.
 
 Every port is a pin shape with its text on the metal's pin datatype, on met2 or met3, and vdd and
 vss run as met2 rails with pins on them, apart from the DAC's vss, which is its met3 band. No
@@ -516,7 +638,7 @@ on the falling edge. Five lanes run side by side, each with its own lunet_cal:
 | late | 90 nA | 38 kOhm | 45 MHz | +2 mV | 15 mV | one clock edge late |
 | late_slow | 90 nA | 38 kOhm | 20 MHz | +2 mV | 15 mV | one clock edge late |
 
-Each lane runs 473 cases. The 422 cases of the search are 256 seeded offsets and ambient
+Each lane runs 537 cases. The 422 cases of the search are 256 seeded offsets and ambient
 currents over the range, 126 on both sides of every code boundary, eight all-light and all-dark
 cases beyond both ends, and 32 resets after each of the first 16 rising edges. Each checks the
 code against a reference search of the settled channel, `overrange` exactly at code 0 or 63 and
@@ -539,29 +661,56 @@ the kept code returns after a cut.
 | range_end | 3 | inputs beyond 63 and 0 set `overrange`, and back inside clear it |
 | retrim_reset | 8 | a reset in each cycle of a re-trim runs the full search to the reference code |
 
-On commit e9d7180 in CI, `sh benches/logic/logic.sh` printed 2365 cases, 0 failures and 2
-listed misses. The misses are in the late_slow lane, where a decision taken 50 ns after the code
+The 64 cases of the self-test and sleep drive `test` and `sleep` as the host does. The model of
+the re-trim also steps the self-test, the sleep and the wake, so every output, `pass`, `fault` and
+`enable` among them, is held to it every 10 ns. The behavioural channel can be given a dead stage,
+a comparator stuck at either level or DAC groups stuck on the dummy side.
+
+| Cases | Count | Held |
+|---|---|---|
+| selftest | 8 | healthy channels at 0 and 4 uA: the test passes between re-trims, with L light, D dark and the code back to k |
+| selftest_bottom | 1 | step L held at code 0 near the bottom of the range |
+| dead_stage, stuck_light, stuck_dark | 6 | a test before the failure passes and one after it fails, at both ends of the ambient range |
+| stuck_group | 4 | a DAC group stuck on the dummy side, so every dark sample reads light: the test fails (design review U2) |
+| selftest_cut | 4 | `test` low at each edge of a test: no verdict, `pass` low, the trim back |
+| selftest_track | 4 | `test` and `track` together: the test takes the gap |
+| selftest_busy, selftest_search | 8 | `test` rising in a re-trim, in the search or on the edge of `done`: refused, `pass` low |
+| ramp_selftest | 4 | self-tests among re-trims at 0.085 uA/us with one cut, by the host rule (design review U3): every test passes and the code follows the ramp |
+| sleep_search, sleep_idle, sleep_retrim, sleep_selftest | 16 | sleep in the synchroniser, the search, idle, each cycle of a re-trim and of a test, with the clock held low and the input moving: `enable` low, then the wake searches again and `done` rises on the 28th edge |
+| sleep_wake, sleep_request | 4 | sleep again during a wake wait, and `test` raised during it: refused |
+| sleep_reset | 2 | a reset in sleep with the clock stopped leaves `enable` low, and the wake calibrates |
+| sleep_fault, sleep_overrange | 3 | `fault` and `overrange` held through a sleep |
+
+On commit eb4ef49, `sh benches/logic/logic.sh` printed 2685 cases, 0 failures and 2 listed
+misses, the same two as before the self-test and sleep. The misses are in the late_slow lane, where a decision taken 50 ns after the code
 change is 0.4 mV short of the settled output and the code ends one off the reference, with the
 residual inside its bound. No re-trim case misses in the late lanes, which decide each test 50 ns
 after its code changed, with `guard` already low. The `reset` bench holds reset from time zero
-with the clock stopped and running, in mid-search, after `done` and during re-trims, with `comp`
-and `track` at 0, 1 and x, and found no unknown output in 3090 samples. With `track` at x after
+with the clock stopped and running, in mid-search, after `done`, during re-trims, self-tests and
+sleeps, with `comp`, `track`, `test` and `sleep` at 0, 1 and x in all 81 pairings, and found no
+unknown output in 6705 samples on eb4ef49. Under reset `enable` follows the inverse of `sleep` by
+design, so the bench holds it to that and counts an unknown `enable` only where `sleep` is known. With `track` at x after
 `done` the simulated RTL finishes a running re-trim and starts none, and x on `track` is a fault
 of the host.
 
 `flow/run.sh` takes lunet_cal through the stock OpenROAD flow on sky130hd, with the slow corner
 at ss, 1.60 V, -40 C and the fast corner at ff, 1.95 V, -40 C (the nearest Liberty views outside
-1.71 to 1.89 V), a 5% derate on both, `comp` arriving 55 ns after the rising edge, `track` 2 to
-10 ns after it from the host, and outputs switching within 10 ns of it. On commit e9d7180 in CI it
-gave 202 cells after synthesis in 1933 um2, 79% of the 50 x 50 um core, no violation after
-detailed routing, 7.844 ns of setup slack and 0.090 ns of hold slack. The re-trim doubled the
-area of the search alone (901 um2 on commit d051c69).
+1.71 to 1.89 V), a 5% derate on both, `comp` arriving 55 ns after the rising edge, `track`,
+`test` and `sleep` 2 to 10 ns after it from the host, and outputs switching within 10 ns of it.
+`enable` follows `sleep` through logic alone during reset, so that path has a maximum delay of
+110 ns from `sleep`, the outputs' 10 ns after its latest change. On commit eb4ef49 synthesis gave
+2441 um2 of cells against 1723 um2 before, placement stopped at 114% of the old 50 x 50 um core,
+and the core was grown to 85 x 85 um, where the placed design takes 2902 um2, 41%. The flow gave
+no violation after detailed routing, 7.022 ns of setup slack (the path from `sleep` to `enable`)
+and 0.147 ns of hold slack. Before the self-test and sleep, on commit e9d7180 in CI, it gave 7.844
+ns of setup slack and 0.090 ns of hold slack with 79% of the 50 x 50 um core. The re-trim had
+doubled the area of the search alone (901 um2 on commit d051c69).
 
 ## Blocks
 
 | Block | Contents | Supply current |
 |---|---|---|
-| lunet_bias | 10 uA mirrors, vref from a post-amplifier input replica plus 0.36 V | 20 uA, and 10 uA into each block |
+| lunet_bias | 10 uA mirrors, vref from a post-amplifier input replica plus 0.36 V, sleep switches and their inverter | 20 uA, and 10 uA into each block |
 | lunet_opamp (2) | lvt NMOS pair, PMOS mirror, PMOS second stage, Cc with a nulling resistor | 879 uA each at tt |
 | lunet_tia | both op-amps, Rf of 14 kOhm in four res_high_po segments, Cf of 0.3 pF MIM | |
 | lunet_postamp | lvt pair, split tails, 0.98 kOhm degeneration, 4.1 kOhm loads | 200 uA |

@@ -365,3 +365,43 @@ runs outside the benches where they say so.
   Device bypass saved more but moved the threshold step of cal by 0.23 mV at tt and the
   comparator's hysteresis by 0.1 mV at ss_hot, and gear integration and 30 iterations a step
   were slower.
+
+## Self-test and sleep
+
+- **Bias off in the operating point.** With `enable` passed through the bridge like the other
+  outputs, the first calibration at tt ended on code 32 with -6.31 mV in place of 31 with 2.07 mV,
+  and the channel bench's closing ramp never read light. Every digital output of d_cosim stands
+  at 0 in the operating point and changes only at the logic's first event, 1.4 ns into the
+  transient, so the bias started from off at time zero and the DAC's cascode rail had not settled
+  when the search began at 0.3 us. `enable` now leaves the co-simulation shell inverted and is
+  inverted again by a kit inverter, so the operating point has the bias on, as under a long
+  reset with `sleep` low. The cal figures at tt came back exactly.
+- **Standby hidden by the photocurrent.** The first `modes` run read -0.157 uA of standby at tt.
+  In sleep the 2.7 uA of ambient lifts `pd` to about 2.1 V, above `vdd`, and returns into `vdd`
+  through the op-amps. Stopping the source at the start of the window was not enough, because the
+  charge left on `pd` kept returning for about 0.6 us. The source now stops 1 us before the
+  window, and the standby current reads 0.13 uA at tt.
+- **Logic area.** The self-test, the sleep and the wake wait took synthesis from 1723 to 2441 um2
+  of cells, and placement stopped at 114% of the 50 x 50 um core. The core is now 85 x 85 um.
+- **`sleep` to `enable`.** During reset `enable` follows `sleep` through logic alone. In the
+  group of clocked outputs that path got 10 ns of input delay and 90 ns of output delay in a
+  100 ns period, which leaves nothing for the logic, so it has a maximum delay of its own, 110 ns
+  from `sleep`.
+- **Bias pulse at release in sleep.** With `awake` reset by the synchronised reset, a reset
+  released in sleep with the clock running turned the bias on for one cycle. `awake` is reset
+  by `rst_n` itself and samples `sleep` from the first edge after release. The logic bench fails
+  the other version in its sleep_reset and sleep_search cases.
+- **Stuck DAC group in the behavioural lanes.** Group 2 stuck on the dummy side lifts the dark
+  output only 0.5 to 3 mV over the threshold at most inputs of the logic bench's lanes, too
+  little to stand for the case of design review U2 in every lane. The stuck_group cases use
+  group 3 at 0, 2.5 and 4 uA and group 2 at 1.22 uA, where every lane clears the threshold by
+  3 mV or more, and each case checks that at the start of its test. The searches end below code
+  58, where step D at k + 6 would still fit.
+- **DAC bench and the sleep switches.** With 0.5 um switches the DAC block bench took 2.5 times
+  its CPU time (12.5k to 31.0k Newton iterations), because its DC sweep converged slowly with the
+  ibias and pbias switches sitting off on those diode nodes. The inverter and the switches of
+  ibias, pbias and ib_comp are 1 um long, which brought it to 18.4k iterations, still about 50%
+  over the old time (about 5 s a corner).
+- **Wake in the bias bench.** The first extracted wake times read 0.6 to 1.5 us. Trapezoidal
+  integration left an undamped ringing of about 20 nA in the current of the ideal load sources,
+  so the bias bench's wake transient uses gear integration.
