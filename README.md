@@ -61,10 +61,11 @@ stand only for the runs between blocks, until the top level is drawn. The Verilo
 (`model/`) is fitted from the block benches at each corner, and the calibration logic is checked
 in Icarus and taken through the stock OpenROAD flow (`flow/`).
 
-Every figure below comes from `.ci/run` on a clean clone of commit 85f88ad, on a machine with 8
+Every figure below comes from `.ci/run` on a clean clone of commit f108d74, on a machine with 8
 cores, where all seven `signoff run` commands ended in SIGNOFF PASS. "All blocks extracted" means
 the six blocks from their extractions. The channel benches run with nominal devices, and the cal
-and comparator rows over ten fixed mismatch seeds.
+and comparator rows over ten fixed mismatch seeds. The modes and lost_bias rows are the
+project's own, outside the locked limits.
 
 | Row (bench) | Limit | View | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +73,7 @@ and comparator rows over ten fixed mismatch seeds.
 | Bandwidth, MHz (ac) | at least 20, stretch 28 | all blocks extracted | 44.7 | 33.0 | 32.2 | 62.7 | 64.0 |
 | Loop phase margin, degrees, lower half (loop) | at least 50 | all blocks extracted | 82.0 | 88.9 | 85.3 | 75.8 | 59.3 |
 | Input noise, pA/rtHz, from .noise (noise) | at most 3, stretch 2.5 | all blocks extracted | 1.91 | 1.57 | 2.05 | 1.82 | 2.39 |
-| Residual offset, mV, 0 and 4 uA, ten seeds (cal) | within 15 | all blocks extracted | -4.11 to 4.29 | -5.05 to 5.22 | -5.08 to 4.42 | -3.98 to 6.08 | -6.53 to 4.57 |
+| Residual offset, mV, 0 and 4 uA, ten seeds (cal) | within 15 | all blocks extracted | -4.42 to 5.27 | -4.70 to 5.70 | -5.33 to 5.83 | -4.71 to 4.68 | -5.89 to 4.67 |
 | Calibration time, us, ten seeds (cal) | at most 2 | all blocks extracted | 1.551 | 1.551 | 1.551 | 1.551 | 1.551 |
 | Wrong comparator samples (channel) | 0 | all blocks extracted | 0 | 0 | 0 | 0 | 0 |
 | Dark margin, mV (channel) | at least 2.7 | all blocks extracted | 18.7 | 15.6 | 24.0 | 16.5 | 12.5 |
@@ -81,6 +82,12 @@ and comparator rows over ten fixed mismatch seeds.
 | Model transimpedance, dBOhm (model) | at least 90 | model | 93.67 | 95.29 | 95.19 | 91.92 | 91.66 |
 | Wrong samples with 0.5 uA of drift over 6 us, up and down, re-trim on (track) | 0 | all blocks extracted | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | Residual after the drift, mV, up and down (track) | within 15 | all blocks extracted | 4.06, -2.22 | -0.58, 0.44 | 4.97, -2.55 | 3.10, -1.98 | 0.72, -3.57 |
+| Self-test errors after sleep and wake, 2.7 uA (modes) | 0 | all blocks extracted | 0 | 0 | 0 | 0 | 0 |
+| Sleep falling to done, us (modes) | at most 3.0 | all blocks extracted | 2.799 | 2.799 | 2.799 | 2.799 | 2.799 |
+| Residual after the wake, mV (modes) | within 15 | all blocks extracted | -2.06 | 1.76 | -2.20 | -1.91 | -4.08 |
+| Wrong samples after the wake, dark and a 1 uA pulse (modes) | 0 | all blocks extracted | 0 | 0 | 0 | 0 | 0 |
+| Standby current, uA (modes) | at most 1 at tt | all blocks extracted | 0.13 | 0.12 | 0.31 | 0.14 | 1.94 |
+| Self-test with the reference lost: fault, pass (lost_bias) | 1 and 0, at tt | all blocks extracted | 1, 0 |  |  |  |  |
 | TIA loop phase margin, degrees (tia, lunet_tia.toml) | at least 50 | lunet_tia extracted alone | 84.3 | 93.3 | 88.3 | 78.0 | 61.3 |
 | Post-amplifier gain (postamp, lunet_postamp.toml) | at least 2.9 | lunet_postamp extracted | 3.50 | 3.84 | 3.50 | 3.42 | 3.05 |
 | Follower gain (buffer, lunet_buffer.toml) | at least 0.95 | lunet_buffer extracted | 0.989 | 0.989 | 0.987 | 0.989 | 0.988 |
@@ -94,70 +101,79 @@ and comparator rows over ten fixed mismatch seeds.
 
 | Row (bench) | Limit | View | Figure |
 |---|---|---|---|
-| Failures of the self-checking testbench, 2365 cases (logic) | 0 | RTL in Icarus | 0, and 2 listed misses |
+| Failures of the self-checking testbench, 2685 cases (logic) | 0 | RTL in Icarus | 0, and 2 listed misses |
 | Unknown outputs after reset (reset) | 0 | RTL in Icarus | 0 |
 | Violations after detailed routing (flow) | 0 | routed, sky130hd | 0 |
-| Worst setup slack, slow and fast, 5% derate (flow) | at least 0 | routed, sky130hd | 7.844 ns |
-| Worst hold slack, slow and fast, 5% derate (flow) | at least 0 | routed, sky130hd | 0.090 ns |
-| Comparator offset at the buffer output, ten seeds at tt (comparator, lunet_comparator.toml) | within 4 mV | lunet_comparator extracted | -3.04 to 1.64 mV |
+| Worst setup slack, slow and fast, 5% derate (flow) | at least 0 | routed, sky130hd | 7.022 ns |
+| Worst hold slack, slow and fast, 5% derate (flow) | at least 0 | routed, sky130hd | 0.147 ns |
+| Comparator offset at the buffer output, ten seeds at tt (comparator, lunet_comparator.toml) | within 4 mV | lunet_comparator extracted | -2.36 to 2.59 mV |
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices are silent in transient. The residual offset includes the comparator's offset. The
 two listed misses of the logic bench are cases of a comparator one clock edge late on a 20 MHz
 channel, which end one code off the settled reference with the residual inside its bound
-(design notes, section Calibration logic). The dark margin at ff_cold, 9.4 mV with four blocks
-drawn (CI on 019bccf), is 16.5 mV with all six, as it was with only the core drawn (CI on
-e9d7180). A small change of offset can move a calibration's residual by up to a step, 6.9 mV at
-ff_cold, and the cause of the dip was not traced further.
+(design notes, section Calibration logic). The standby current row holds at tt only, and the
+bench prints it at every corner.
+
+Against the previous CI run (85f88ad), before the self-test and sleep, every nominal figure is the
+same to the digits printed. The figures over the ten seeds moved within their limits: the
+residual offset from -6.53 to 6.08 mV to -5.89 to 5.83 mV, and the comparator offset from -3.04
+to 1.64 mV to -2.36 to 2.59 mV. The bias block's ten new devices are in every mismatch sample
+(the comparator's configuration reads the bias block too), and the cause was not traced further.
+One of the 100 cal runs (ff_cold, no ambient, sample 8) reached its operating point only through
+ngspice's transient fallback, which `signoff run` notes. Its initial solution differs from those
+of the other ff_cold seeds only in the comparator's latches, which hold the other of their two
+states, and the run ended on code 31 with -2.12 mV, as a dark calibration there does.
 
 Over 20 seeds apart from CI's ten (`make comparator-seeds`, outside CI, commit 28e4bbf), the drawn
 comparator's offset has a mean of -0.16 mV and a sigma of 1.07 mV, so the mean and three sigma
 reach 3.35 mV against the 4 mV row.
 
-The same run caught all seven planted faults: post-amplifier degeneration doubled in the
+The same run caught all eight planted faults: post-amplifier degeneration doubled in the
 schematic and the layout (transimpedance 89.43 dBOhm at ff_cold), post-amplifier loads at a third
 of their length in both (model transimpedance 83.37 dBOhm at ff_hot), a search that ends one step
-early (2365 failures of the logic bench), a re-trim that sets test B one cycle early (214
-failures), an Rf segment wired into the dummy string (LVS of lunet_tia), the comparator's latch
-cross-coupling wired to its own side (LVS of lunet_comparator) and a diode finger of the bias
-mirror drawn on ib_dac, three fingers in place of two (LVS of lunet_bias).
+early (2685 failures of the logic bench), a re-trim that sets test B one cycle early (534
+failures), a self-test that takes step D at k + 6 in place of k (230 failures, among them every
+lane of the stuck DAC group case of design review U2), an Rf segment wired into the dummy string
+(LVS of lunet_tia), the comparator's latch cross-coupling wired to its own side (LVS of
+lunet_comparator) and a diode finger of the bias mirror drawn on ib_dac, three fingers in place of
+two (LVS of lunet_bias).
 
-`make test` took 1109 s on the 8 cores, 18.5 minutes against the aim of 30: 963 s for
-`signoff/lunet.toml`, 77 s for `signoff/lunet_comparator.toml`, 22 s for `signoff/lunet_dac.toml`
-and 6 to 14 s for each other block. Every deck prints the CPU time of its ngspice process, and
-`make cputime` prints them from the sign-off's own runs. The ff_cold corner breaks the caps of
-design review R10 in that run, with eight runs side by side:
+`make test` took 1085 s on the 8 cores, and `.ci/run` 18.1 minutes, against the aim of 30: 944 s
+for `signoff/lunet.toml`, 74 s for `signoff/lunet_comparator.toml`, 22 s for
+`signoff/lunet_dac.toml` and 5 to 13 s for each other block. Every deck prints the CPU time of
+its ngspice process, and `make cputime` prints them from the sign-off's own runs, with eight
+runs side by side:
 
 | Deck | Cap, s | Median of all runs, s | At ff_cold, s | Largest elsewhere, s |
 |---|---|---|---|---|
-| cal, 100 runs | 60 | 36.3 | median 63.5, largest 72.6, 13 of 20 over the cap | 46.3 (ff_hot) |
-| channel | 180 | 118.0 | 197.0 | 120.1 (tt) |
-| track, 10 runs | 180 | 148.6 | 191.6 and 176.0 | 157.1 (tt) |
+| cal, 100 runs | 60 | 37.0 | median 60.4, largest 71.0, 11 of 20 over the cap | 49.1 (tt) |
+| channel | 180 | 81.6 | 173.1 | 89.8 (ss_hot) |
+| track, 10 runs | 180 | 124.5 | 162.6 and 172.1 | 137.2 (tt) |
+| modes | 180 | 77.8 | 96.1 | 92.1 (tt) |
+| lost_bias, tt only | 180 | 34.5 | | |
 
-The channel's analog blocks now hold 569 MOSFETs, 102 of them shorted dummies, against 472 with
-the DAC and bias block as schematics. Drawing the two took a cal run at tt from 40 to 46 s to 57
-to 61 s with eight side by side, at ngspice's default charge tolerance, and the same cal deck needs about 45% more Newton iterations at
-ff_cold than at tt on either netlist. The cal, channel, track and power decks now run with a
-charge tolerance of 30 fC, which saved about a fifth with the same figures, while 100 fC moved
-a comparator decision (design notes, section Drawing the DAC and the bias block). No block can
-lose fingers without losing its matching: the bias block's 44 PMOS fingers carry the 2 in 7 ratio
-of ib_dac at one finger width, and the DAC holds 96 separate units and the 44 dummies of its
-ring. CI's time is set by lunet.toml's 100 cal runs and the ff_cold runs of channel and track.
+The ff_cold cal runs break their 60 s cap of design review R10, as in the runs before, and which
+ff_cold runs of channel and track cross 180 s varies from run to run (197.0 s for channel and
+191.6 s for track on 85f88ad). The channel's analog blocks now hold 579 MOSFETs, 102 of them
+shorted dummies, against 569 before the sleep switches and 472 with the DAC and bias block as
+schematics. The same cal deck needs about 45% more Newton iterations at ff_cold than at tt. The
+cal, channel, track, power, modes and lost_bias decks run with a charge tolerance of 30 fC,
+which saved about a fifth with the same figures, while 100 fC moved a comparator decision
+(design notes, section Drawing the DAC and the bias block). No block can lose fingers without
+losing its matching: the bias block's 44 PMOS fingers carry the 2 in 7 ratio of ib_dac at one
+finger width, and the DAC holds 96 separate units and the 44 dummies of its ring. CI's time is
+set by lunet.toml's 100 cal runs and the ff_cold runs of channel and track.
 
-The last `.ci/run`, on a clean clone of 3c5b177 (one drawing function tidied, the same GDS of
-every block), passed in the same way with the same figures in 1049 s. There 4 of the 20 cal runs
-at ff_cold went over 60 s (at most 70.5 s, median of all 100 runs 31.6 s), channel at ff_cold
-took 179.5 s, and track at ff_cold 208.9 and 197.8 s, so which ff_cold runs cross a cap varies
-from run to run.
-
-`signoff run signoff/lunet.toml` notes only the kit's buffer cell (sky130_fd_sc_hd__buf_1, in the
-logic's bridge) as simulated from its SPICE netlist, so every analog block, and the op-amp in
-the model bench, is simulated from its extraction. Runs outside CI, with their commands and
-results, failures too, are in the datasheet: the twelve crossed corners (`make crossed`) and 40
-more mismatch seeds at ss_hot and ff_hot (`make yield`), both run again with every block
-extracted on 9d9f597, the model's records (`make records`) and the photodiode capacitance over
-which the loop stays stable (`make pdcap`), the last two made with only the core drawn and not
-run again. More figures are in [doc/datasheet.md](doc/datasheet.md).
+`signoff run signoff/lunet.toml` notes only the kit's buffer and inverter cells
+(sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__inv_1, in the logic's bridge) as simulated from
+their SPICE netlists, so every analog block, and the op-amp in the model bench, is simulated from
+its extraction. Runs outside CI, with their commands and results, failures too, are in the
+datasheet: the twelve crossed corners (`make crossed`) and 40 more mismatch seeds at ss_hot and
+ff_hot (`make yield`), both run with every block extracted on 9d9f597, before the sleep
+switches, the model's records (`make records`) and the photodiode capacitance over which the loop
+stays stable (`make pdcap`), the last two made with only the core drawn, none of them run again.
+More figures are in [doc/datasheet.md](doc/datasheet.md).
 
 ## What remains open
 
@@ -181,7 +197,11 @@ the design are known and left as they are:
   ambient step of more than about 220 nA, or faster drift, reads wrong until the re-trims catch
   up or a reset runs a new calibration. `track` at x is a fault of the host: the simulated RTL
   gives no unknown output, but a gate netlist may.
-- The ff_cold runs of cal, channel and track break their CPU caps in CI, as above.
+- The ff_cold runs of cal break their CPU cap in CI, and those of channel and track do in some
+  runs, as above.
+- In the benches `enable` reaches lunet_bias through a kit inverter, not a buffer as `guard`
+  does, because the co-simulation shell passes it inverted. Every digital output stands at 0 in
+  the operating point, and the bias must be on there (design notes, section Self-test and sleep).
 - The calibration logic grew to 2441 um2 of cells with the self-test and sleep, and its core to
   85 x 85 um, 41% full (79% of 50 x 50 um before), and routes without violations.
 - The standby current is 0.13 uA at tt, the only corner of its row, and 1.94 uA at ff_hot. The
