@@ -1,7 +1,8 @@
 * PHOTODIODE, BIAS REFERENCE AND OUTPUT LOADS
-.subckt lunet_fixture pd ibias outp outn vss
+* The reference stops with a 1 ns edge at iref_stop, long after any run unless a bench sets it.
+.subckt lunet_fixture pd ibias outp outn vss params: iref_stop=1
 cpd pd vss 1p
-iref vss ibias 10u
+iref vss ibias pwl(0 10u {iref_stop} 10u {iref_stop + 1n} 0)
 rref ibias vss 10meg  ; output resistance of the reference
 cref ibias vss 1p
 cload_p outp vss 200f

@@ -4,21 +4,14 @@ LUNET self-test after the bias reference is lost
 .include benches/lunet_logic.sp
 
 xdut pd ibias enable clk c5 c4 c3 c2 c1 c0 round guard outp outn comp vdd 0 lunet_afe
+* The reference stops 150 ns after done at 1.65 us.
+xfixture pd ibias outp outn 0 lunet_fixture iref_stop=1.8u
 xclocks clk rst_n 0 lunet_clocks release=0.1u
 xlogic clk rst_n comp track test sleep c5 c4 c3 c2 c1 c0 round done guard overrange pass fault enable vdd 0 lunet_logic
 vtrack track 0 0  ; re-trim off
 vsleep sleep 0 0
 vdd vdd 0 {vdd}
 iamb 0 pd 2.5u
-
-* PHOTODIODE, REFERENCE AND LOADS
-* As in lunet_fixture, with the reference stopped by a 1 ns edge 150 ns after done at 1.65 us.
-cpd pd 0 1p
-iref 0 ibias pwl(0 10u 1.8u 10u 1.801u 0)
-rref ibias 0 10meg
-cref ibias 0 1p
-cload_p outp 0 200f
-cload_n outn 0 200f
 
 * SELF-TEST
 * One 600 ns gap, 0.55 us after the reference stops

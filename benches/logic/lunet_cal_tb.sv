@@ -1127,6 +1127,18 @@ module lunet_cal_tb;
     real offset;
     real boundary;
 
+    // Seeded ambient over its range, with an offset that keeps the input anywhere in the DAC's
+    // range, or 40 units inside it
+    task automatic draw_anywhere();
+        ambient = uniform(0.0, 4e-6);
+        offset  = uniform(-63.0 * UNIT - ambient, 63.0 * UNIT - ambient);
+    endtask
+
+    task automatic draw_inside();
+        ambient = uniform(0.0, 4e-6);
+        offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+    endtask
+
     initial begin
         seed            = 1;
         offset_current  = 0.0;
@@ -1144,8 +1156,7 @@ module lunet_cal_tb;
 
         // Seeded offsets and ambient over the whole range
         for (int index = 0; index < RANDOM; index++) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-63.0 * UNIT - ambient, 63.0 * UNIT - ambient);
+            draw_anywhere();
             run_case("random", index, -1, offset, ambient, 0, 0.0, 0.0, 0.0);
         end
 
@@ -1169,8 +1180,7 @@ module lunet_cal_tb;
 
         // Reset after each of the first 16 rising edges, held for a short and a long time
         for (int index = 0; index < 2 * RESETS; index++) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-63.0 * UNIT - ambient, 63.0 * UNIT - ambient);
+            draw_anywhere();
             run_case("reset", index, -1, uniform(-63.0 * UNIT, 63.0 * UNIT), 0.0,
                      index / 2 + 1, (index % 2) ? 230.0 : 10.0, offset, ambient);
         end
@@ -1178,8 +1188,7 @@ module lunet_cal_tb;
         // Track high from before release to after done, against the same search with track low.
         // The re-trim after done starts on the first edge, because none has run since reset.
         for (int index = 0; index < 2 * TWINS; index += 2) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-63.0 * UNIT - ambient, 63.0 * UNIT - ambient);
+            draw_anywhere();
             phase   = release_phase();
 
             calibrate(offset, ambient, phase, 1'b0);
@@ -1233,8 +1242,7 @@ module lunet_cal_tb;
         // Track sampled low on R1, R2, R3 and R4 of a re-trim in turn, after an input change of
         // 1.5 steps up or down, then four full gaps
         for (int index = 0; index < 8; index++) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            draw_inside();
             calibrate(offset, ambient, release_phase(), 1'b0);
             #7 offset_current = offset + ((index % 2) ? -3.0 : 3.0) * UNIT;
             #5 hold_state();
@@ -1247,8 +1255,7 @@ module lunet_cal_tb;
         // Track low for one edge only: on R1, R2, R3 and R4 in turn, which cuts the re-trim, and
         // after the re-trim that follows. Each low edge arms the next re-trim.
         for (int index = 0; index < 4; index++) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            draw_inside();
             calibrate(offset, ambient, release_phase(), 1'b0);
             #7 offset_current = offset + ((index % 2) ? -5.0 : 5.0) * UNIT;
             pulse(index + 1, 1);
@@ -1291,11 +1298,9 @@ module lunet_cal_tb;
         // Reset in each of the four cycles of a re-trim, held for a short and a long time while
         // the input changes, with the host carrying on
         for (int index = 0; index < 8; index++) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-63.0 * UNIT - ambient, 63.0 * UNIT - ambient);
+            draw_anywhere();
             calibrate(offset, ambient, release_phase(), 1'b0);
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-63.0 * UNIT - ambient, 63.0 * UNIT - ambient);
+            draw_anywhere();
             fork
                 repeat (5) gap(6);
                 begin
@@ -1372,8 +1377,7 @@ module lunet_cal_tb;
         // Test sampled low on E1, E2, E3 and E4 of a self-test in turn, after one that passed.
         // pass falls at the request and stays low, fault stays low, and the trim comes back.
         for (int index = 0; index < 4; index++) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            draw_inside();
             calibrate(offset, ambient, release_phase(), 1'b0);
             test_gap(6);
             #5 hold_state();
@@ -1388,8 +1392,7 @@ module lunet_cal_tb;
 
         // Test and track high together: the self-test takes the gap and no re-trim runs in it
         for (int index = 0; index < 4; index++) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            draw_inside();
             calibrate(offset, ambient, release_phase(), 1'b0);
             gap(6);
             joint_gap(6);
@@ -1400,8 +1403,7 @@ module lunet_cal_tb;
         // Test rising on R1, R2, R3 and R4 of a re-trim, after a self-test that passed. The request
         // is refused, pass falls, the re-trim completes, and the next request runs.
         for (int index = 0; index < 4; index++) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            draw_inside();
             calibrate(offset, ambient, release_phase(), 1'b0);
             test_gap(6);
             fork
@@ -1423,8 +1425,7 @@ module lunet_cal_tb;
         // raised on the edge that raises done: each request is refused. One raised on the next
         // edge runs.
         for (int index = 0; index < 4; index++) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            draw_inside();
             fork
                 calibrate(offset, ambient, release_phase(), 1'b0);
                 begin
@@ -1468,8 +1469,7 @@ module lunet_cal_tb;
         // edges 3, 9, 15 and 16 of the search, where 16 would have raised done. The clock is held
         // low in the sleep while the input moves, and the wake must search again.
         for (int index = 0; index < 6; index++) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-63.0 * UNIT - ambient, 63.0 * UNIT - ambient);
+            draw_anywhere();
             release_only(offset, ambient, release_phase(), 1'b0, 6'd0);
             if (index == 0) begin
                 sleep = 1'b1;
@@ -1478,8 +1478,7 @@ module lunet_cal_tb;
                     @(posedge clk);
                 doze();
             end
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-63.0 * UNIT - ambient, 63.0 * UNIT - ambient);
+            draw_anywhere();
             nap(10, offset, ambient);
             wake();
             repeat (2) gap(6);
@@ -1488,13 +1487,11 @@ module lunet_cal_tb;
 
         // Sleep when idle after a self-test that passed, so pass falls
         for (int index = 0; index < 2; index++) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            draw_inside();
             calibrate(offset, ambient, release_phase(), 1'b0);
             test_gap(6);
             doze();
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            draw_inside();
             nap(10, offset, ambient);
             wake();
             repeat (2) gap(6);
@@ -1504,11 +1501,9 @@ module lunet_cal_tb;
         // Sleep sampled high on R1, R2, R3 and R4 of a re-trim, and on E1, E2, E3 and E4 of a
         // self-test
         for (int index = 0; index < 8; index++) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            draw_inside();
             calibrate(offset, ambient, release_phase(), 1'b0);
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            draw_inside();
             fork
                 if (index < 4) gap(6);
                 else           test_gap(6);
@@ -1528,15 +1523,13 @@ module lunet_cal_tb;
 
         // Sleep again five edges into a wake, then a second wake
         for (int index = 0; index < 2; index++) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            draw_inside();
             calibrate(offset, ambient, release_phase(), 1'b0);
             doze();
             nap(10, offset, ambient);
             repeat (4) @(posedge clk);
             doze();
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            draw_inside();
             nap(index ? 0 : 10, offset, ambient);
             wake();
             repeat (2) gap(6);
@@ -1546,8 +1539,7 @@ module lunet_cal_tb;
         // Test raised on the third and on the 13th edge of a wake and held past done: the request
         // is refused
         for (int index = 0; index < 2; index++) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            draw_inside();
             calibrate(offset, ambient, release_phase(), 1'b0);
             test_gap(6);
             doze();
@@ -1571,8 +1563,7 @@ module lunet_cal_tb;
         // running. Enable stays low until the wake, which must search again. The reset ends one
         // sleep and the edges after release begin another.
         for (int index = 0; index < 2; index++) begin
-            ambient = uniform(0.0, 4e-6);
-            offset  = uniform(-40.0 * UNIT, 40.0 * UNIT) - ambient;
+            draw_inside();
             calibrate(offset, ambient, release_phase(), 1'b0);
             doze();
             repeat (2) @(posedge clk);
