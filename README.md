@@ -61,7 +61,7 @@ stand only for the runs between blocks, until the top level is drawn. The Verilo
 (`model/`) is fitted from the block benches at each corner, and the calibration logic is checked
 in Icarus and taken through the stock OpenROAD flow (`flow/`).
 
-Every figure below comes from `.ci/run` on a clean clone of commit f108d74, on a machine with 8
+Every figure below comes from `.ci/run` on a clean clone of commit a2c14c1, on a machine with 8
 cores, where all seven `signoff run` commands ended in SIGNOFF PASS. "All blocks extracted" means
 the six blocks from their extractions. The channel benches run with nominal devices, and the cal
 and comparator rows over ten fixed mismatch seeds. The modes and lost_bias rows are the
@@ -120,10 +120,14 @@ same to the digits printed. The figures over the ten seeds moved within their li
 residual offset from -6.53 to 6.08 mV to -5.89 to 5.83 mV, and the comparator offset from -3.04
 to 1.64 mV to -2.36 to 2.59 mV. The bias block's ten new devices are in every mismatch sample
 (the comparator's configuration reads the bias block too), and the cause was not traced further.
-One of the 100 cal runs (ff_cold, no ambient, sample 8) reached its operating point only through
-ngspice's transient fallback, which `signoff run` notes. Its initial solution differs from those
-of the other ff_cold seeds only in the comparator's latches, which hold the other of their two
-states, and the run ended on code 31 with -2.12 mV, as a dark calibration there does.
+Two of the 100 cal runs (ff_cold, sample 9 with no ambient and sample 5 with 4 uA) reached their
+operating point only through ngspice's transient fallback, which `signoff run` notes. In the CI
+run of f108d74, before the fixture's reference became a source that can be stopped, it was sample
+8 with no ambient, whose initial solution differs from those of the other ff_cold seeds only in
+the comparator's latches, which hold the other of their two states. Every one of these runs
+ended on the same code and residual in both CI runs (31 and 2.71 mV, 55 and -2.45 mV, 31 and
+-2.12 mV), and 12 of the 100 runs already needed gmin or source stepping before the sleep
+switches.
 
 Over 20 seeds apart from CI's ten (`make comparator-seeds`, outside CI, commit 28e4bbf), the drawn
 comparator's offset has a mean of -0.16 mV and a sigma of 1.07 mV, so the mean and three sigma
@@ -139,23 +143,24 @@ lane of the stuck DAC group case of design review U2), an Rf segment wired into 
 lunet_comparator) and a diode finger of the bias mirror drawn on ib_dac, three fingers in place of
 two (LVS of lunet_bias).
 
-`make test` took 1085 s on the 8 cores, and `.ci/run` 18.1 minutes, against the aim of 30: 944 s
-for `signoff/lunet.toml`, 74 s for `signoff/lunet_comparator.toml`, 22 s for
-`signoff/lunet_dac.toml` and 5 to 13 s for each other block. Every deck prints the CPU time of
+`make test` took 1175 s on the 8 cores, and `.ci/run` 19.6 minutes, against the aim of 30: 1009 s
+for `signoff/lunet.toml`, 91 s for `signoff/lunet_comparator.toml`, 25 s for
+`signoff/lunet_dac.toml` and 6 to 10 s for each other block. The run before it, on f108d74 with
+the same figures, took 1085 s. Every deck prints the CPU time of
 its ngspice process, and `make cputime` prints them from the sign-off's own runs, with eight
 runs side by side:
 
 | Deck | Cap, s | Median of all runs, s | At ff_cold, s | Largest elsewhere, s |
 |---|---|---|---|---|
-| cal, 100 runs | 60 | 37.0 | median 60.4, largest 71.0, 11 of 20 over the cap | 49.1 (tt) |
-| channel | 180 | 81.6 | 173.1 | 89.8 (ss_hot) |
-| track, 10 runs | 180 | 124.5 | 162.6 and 172.1 | 137.2 (tt) |
-| modes | 180 | 77.8 | 96.1 | 92.1 (tt) |
-| lost_bias, tt only | 180 | 34.5 | | |
+| cal, 100 runs | 60 | 35.8 | median 62.2, largest 85.0, 13 of 20 over the cap | 46.7 (ss_hot) |
+| channel | 180 | 116.7 | 198.4 | 123.2 (tt) |
+| track, 10 runs | 180 | 154.6 | 171.4 and 189.4 | 165.1 (tt) |
+| modes | 180 | 90.5 | 117.4 | 105.0 (ss_cold) |
+| lost_bias, tt only | 180 | 29.1 | | |
 
-The ff_cold cal runs break their 60 s cap of design review R10, as in the runs before, and which
-ff_cold runs of channel and track cross 180 s varies from run to run (197.0 s for channel and
-191.6 s for track on 85f88ad). The channel's analog blocks now hold 579 MOSFETs, 102 of them
+The ff_cold runs break the caps of design review R10 in this run, as in the runs before, and
+which ff_cold runs of channel and track cross 180 s varies from run to run (173.1 and 172.1 s at
+most on f108d74, 197.0 and 191.6 s on 85f88ad). The channel's analog blocks now hold 579 MOSFETs, 102 of them
 shorted dummies, against 569 before the sleep switches and 472 with the DAC and bias block as
 schematics. The same cal deck needs about 45% more Newton iterations at ff_cold than at tt. The
 cal, channel, track, power, modes and lost_bias decks run with a charge tolerance of 30 fC,

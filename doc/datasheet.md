@@ -7,7 +7,7 @@ their extractions (capacitance only). Estimated wire loads stand for the runs be
 until the top level is drawn. Each figure says what it simulates and names the run that made
 it. "All blocks extracted" means the six blocks from their extractions, "four blocks extracted"
 a run made while the DAC and the bias block were schematics, and "extracted core" one made when
-only lunet_tia was drawn. "CI on f108d74" is `.ci/run` on a clean clone of commit f108d74 on 8 cores, which
+only lunet_tia was drawn. "CI on a2c14c1" is `.ci/run` on a clean clone of commit a2c14c1 on 8 cores, which
 ended in SIGNOFF PASS for all seven configurations. Other runs are `signoff sim
 signoff/lunet.toml BENCH --corner CORNER` on the commit given; "nominal" means `--samples 0`, and
 "mismatch" means the ten fixed seeds that `signoff run` also uses.
@@ -53,48 +53,48 @@ because the co-simulation shell passes it inverted so that the operating point h
 
 | Parameter | View | Run | tt | Worst corner | Limit |
 |---|---|---|---|---|---|
-| Transimpedance | all blocks extracted | ac, nominal, CI on f108d74 | 93.67 dBOhm | 91.66 dBOhm (ff_hot) | at least 90 dBOhm |
-| -3 dB bandwidth | all blocks extracted | ac, nominal, CI on f108d74 | 44.7 MHz | 32.2 MHz (ss_hot) | at least 20 MHz, stretch 28 MHz |
-| Loop phase margin | all blocks extracted | loop, nominal, CI on f108d74 | 82.0 degrees | 59.3 degrees (ff_hot) | at least 50 degrees |
-| Input noise, 1 kHz to 20 MHz, from .noise | all blocks extracted | noise, nominal, CI on f108d74 | 1.91 pA/rtHz | 2.39 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
-| Output noise, rms | all blocks extracted | noise, nominal, CI on f108d74 | 0.41 mV | 0.53 mV (ss_hot) | |
+| Transimpedance | all blocks extracted | ac, nominal, CI on a2c14c1 | 93.67 dBOhm | 91.66 dBOhm (ff_hot) | at least 90 dBOhm |
+| -3 dB bandwidth | all blocks extracted | ac, nominal, CI on a2c14c1 | 44.7 MHz | 32.2 MHz (ss_hot) | at least 20 MHz, stretch 28 MHz |
+| Loop phase margin | all blocks extracted | loop, nominal, CI on a2c14c1 | 82.0 degrees | 59.3 degrees (ff_hot) | at least 50 degrees |
+| Input noise, 1 kHz to 20 MHz, from .noise | all blocks extracted | noise, nominal, CI on a2c14c1 | 1.91 pA/rtHz | 2.39 pA/rtHz (ff_hot) | at most 3, stretch 2.5 |
+| Output noise, rms | all blocks extracted | noise, nominal, CI on a2c14c1 | 0.41 mV | 0.53 mV (ss_hot) | |
 | Residual offset, 0 and 4 uA | extracted core | cal, nominal, e56dee5 | 2.06, 1.74 mV | -2.51 to 2.99 mV (all corners) | within 15 mV |
-| Residual offset, 0 and 4 uA | all blocks extracted | cal, mismatch, CI on f108d74 | -4.42 to 5.27 mV | -5.89 to 5.83 mV (all corners) | within 15 mV |
+| Residual offset, 0 and 4 uA | all blocks extracted | cal, mismatch, CI on a2c14c1 | -4.42 to 5.27 mV | -5.89 to 5.83 mV (all corners) | within 15 mV |
 | Residual offset, 0 and 4 uA, 40 seeds apart from CI's | all blocks extracted | make yield, 9d9f597 | | -9.60 to 5.39 mV (ss_hot, ff_hot) | within 15 mV |
 | Residual offset, 200 seeded offsets and ambients | model | make records, b0e6725 | -6.43 to 7.75 mV | -7.37 to 7.55 mV (ss_hot) | within 15 mV |
-| Calibration time from reset release | all blocks extracted | cal, mismatch, CI on f108d74 | 1.551 us | 1.551 us (every corner) | at most 2 us |
-| Wrong comparator samples, calibration then four 1 uA pulses | all blocks extracted | channel, nominal, CI on f108d74 | 0 | 0 (every corner) | 0 |
-| Dark margin | all blocks extracted | channel, nominal, CI on f108d74 | 18.7 mV | 12.5 mV (ff_hot) | at least 2.7 mV |
-| DAC full scale, 63 Iu | lunet_dac extracted | dac, nominal, CI on f108d74 | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
+| Calibration time from reset release | all blocks extracted | cal, mismatch, CI on a2c14c1 | 1.551 us | 1.551 us (every corner) | at most 2 us |
+| Wrong comparator samples, calibration then four 1 uA pulses | all blocks extracted | channel, nominal, CI on a2c14c1 | 0 | 0 (every corner) | 0 |
+| Dark margin | all blocks extracted | channel, nominal, CI on a2c14c1 | 18.7 mV | 12.5 mV (ff_hot) | at least 2.7 mV |
+| DAC full scale, 63 Iu | lunet_dac extracted | dac, nominal, CI on a2c14c1 | 5.53 uA | 5.36 uA (ss_cold) | at least 5.19 uA |
 | DAC full scale, ten seeds at tt | lunet_dac extracted | dac, mismatch, 9d9f597 | 5.17 to 5.70 uA | | |
-| DAC step error, worst of the major carries | lunet_dac extracted | dac, nominal, CI on f108d74 | 0.011 LSB | 0.022 LSB (ff_hot) | |
+| DAC step error, worst of the major carries | lunet_dac extracted | dac, nominal, CI on a2c14c1 | 0.011 LSB | 0.022 LSB (ff_hot) | |
 | DAC step error, ten seeds at tt | lunet_dac extracted | dac, mismatch, 9d9f597 | 0.03 to 0.25 LSB | | |
-| DAC capacitance on sig, all groups on or off | lunet_dac extracted | dac, nominal, CI on f108d74 | 23.6 fF | 28.3 fF (ff_hot) | |
-| DAC noise at code 31, sig less dum, 1 kHz to 20 MHz | lunet_dac extracted | dac, nominal, CI on f108d74 | 0.648 pA/rtHz | 0.758 pA/rtHz (ff_hot) | |
-| Bias output currents, 10 uA nominal | lunet_bias extracted | bias, nominal, CI on f108d74 | 9.87 to 9.92 uA | 9.67 uA (ss_cold) | within 10% |
-| Bias current into the DAC, 2.86 uA nominal | lunet_bias extracted | bias, nominal, CI on f108d74 | 2.81 uA | 2.75 uA (ss_cold) | within 10% |
-| vref | lunet_bias extracted | bias, nominal, CI on f108d74 | 0.941 V | 0.852 to 1.020 V | 0.80 to 1.10 V |
-| Comparator threshold step with guard high | lunet_comparator extracted | comparator, nominal, CI on f108d74 | 14.7 mV | 12.3 to 18.1 mV | 10 to 20 mV |
-| Comparator offset at the buffer output | lunet_comparator extracted | comparator, mismatch at tt, CI on f108d74 | -2.36 to 2.59 mV | | within 4 mV |
+| DAC capacitance on sig, all groups on or off | lunet_dac extracted | dac, nominal, CI on a2c14c1 | 23.6 fF | 28.3 fF (ff_hot) | |
+| DAC noise at code 31, sig less dum, 1 kHz to 20 MHz | lunet_dac extracted | dac, nominal, CI on a2c14c1 | 0.648 pA/rtHz | 0.758 pA/rtHz (ff_hot) | |
+| Bias output currents, 10 uA nominal | lunet_bias extracted | bias, nominal, CI on a2c14c1 | 9.87 to 9.92 uA | 9.67 uA (ss_cold) | within 10% |
+| Bias current into the DAC, 2.86 uA nominal | lunet_bias extracted | bias, nominal, CI on a2c14c1 | 2.81 uA | 2.75 uA (ss_cold) | within 10% |
+| vref | lunet_bias extracted | bias, nominal, CI on a2c14c1 | 0.941 V | 0.852 to 1.020 V | 0.80 to 1.10 V |
+| Comparator threshold step with guard high | lunet_comparator extracted | comparator, nominal, CI on a2c14c1 | 14.7 mV | 12.3 to 18.1 mV | 10 to 20 mV |
+| Comparator offset at the buffer output | lunet_comparator extracted | comparator, mismatch at tt, CI on a2c14c1 | -2.36 to 2.59 mV | | within 4 mV |
 | Comparator offset, 20 seeds apart from CI's | lunet_comparator extracted | make comparator-seeds, 28e4bbf | -2.34 to 1.95 mV, mean -0.16, sigma 1.07 | | within 4 mV |
-| Supply power, clock running | all blocks extracted | power, nominal, CI on f108d74 | 4.10 mW | | at most 8 mW at tt |
+| Supply power, clock running | all blocks extracted | power, nominal, CI on a2c14c1 | 4.10 mW | | at most 8 mW at tt |
 | Supply power, clock running | extracted core | power, nominal, e56dee5 | | 4.32 mW (ff_hot) | |
-| Model bandwidth against the transistors | model against all blocks extracted | model, nominal, CI on f108d74 | 1.08% | 1.25% (ff_hot) | at most 10% |
-| Model transimpedance | model | model, nominal, CI on f108d74 | 93.67 dBOhm | 91.66 dBOhm (ff_hot) | at least 90 dBOhm (project row) |
+| Model bandwidth against the transistors | model against all blocks extracted | model, nominal, CI on a2c14c1 | 1.08% | 1.25% (ff_hot) | at most 10% |
+| Model transimpedance | model | model, nominal, CI on a2c14c1 | 93.67 dBOhm | 91.66 dBOhm (ff_hot) | at least 90 dBOhm (project row) |
 | Ambient rise tolerated after calibration | model | make records, b0e6725 | 260 nA | 220 nA (ss_cold, 0 uA) | |
-| Wrong comparator samples, 0.5 uA of ambient drift over 6 us up and down, re-trim on | all blocks extracted | track, nominal, CI on f108d74 | 0 | 0 (every corner) | 0 |
-| Residual offset after the drift | all blocks extracted | track, nominal, CI on f108d74 | 4.06, -2.22 mV | -3.57 to 4.97 mV (all corners) | within 15 mV |
-| Self-test errors after a sleep and a wake, 2.7 uA | all blocks extracted | modes, nominal, CI on f108d74 | 0 | 0 (every corner) | 0 (project row) |
-| `sleep` falling to `done` | all blocks extracted | modes, nominal, CI on f108d74 | 2.799 us | 2.799 us (every corner) | at most 3.0 us (project row) |
-| Residual offset after the wake | all blocks extracted | modes, nominal, CI on f108d74 | -2.06 mV | -4.08 to 1.76 mV (all corners) | within 15 mV (project row) |
-| Wrong comparator samples after the wake | all blocks extracted | modes, nominal, CI on f108d74 | 0 | 0 (every corner) | 0 (project row) |
-| Standby current, last 0.5 us of a 2 us sleep | all blocks extracted | modes, nominal, CI on f108d74 | 0.13 uA | 1.94 uA (ff_hot) | at most 1 uA at tt (project row) |
-| Self-test with the reference lost: `fault`, `pass` | all blocks extracted | lost_bias, nominal, CI on f108d74 | 1, 0 | | 1, 0 at tt (project rows) |
+| Wrong comparator samples, 0.5 uA of ambient drift over 6 us up and down, re-trim on | all blocks extracted | track, nominal, CI on a2c14c1 | 0 | 0 (every corner) | 0 |
+| Residual offset after the drift | all blocks extracted | track, nominal, CI on a2c14c1 | 4.06, -2.22 mV | -3.57 to 4.97 mV (all corners) | within 15 mV |
+| Self-test errors after a sleep and a wake, 2.7 uA | all blocks extracted | modes, nominal, CI on a2c14c1 | 0 | 0 (every corner) | 0 (project row) |
+| `sleep` falling to `done` | all blocks extracted | modes, nominal, CI on a2c14c1 | 2.799 us | 2.799 us (every corner) | at most 3.0 us (project row) |
+| Residual offset after the wake | all blocks extracted | modes, nominal, CI on a2c14c1 | -2.06 mV | -4.08 to 1.76 mV (all corners) | within 15 mV (project row) |
+| Wrong comparator samples after the wake | all blocks extracted | modes, nominal, CI on a2c14c1 | 0 | 0 (every corner) | 0 (project row) |
+| Standby current, last 0.5 us of a 2 us sleep | all blocks extracted | modes, nominal, CI on a2c14c1 | 0.13 uA | 1.94 uA (ff_hot) | at most 1 uA at tt (project row) |
+| Self-test with the reference lost: `fault`, `pass` | all blocks extracted | lost_bias, nominal, CI on a2c14c1 | 1, 0 | | 1, 0 at tt (project rows) |
 | Ambient ramp of 1.2 uA followed with no wrong sample | model | make records, 55603d6 | 0.2 uA/us | 0.2 uA/us (every corner) | rated 0.085 uA/us |
-| Logic testbench failures, 2685 cases | RTL in Icarus | logic, CI on f108d74 | 0, and 2 listed misses | | 0 |
-| Unknown outputs after reset | RTL in Icarus | reset, CI on f108d74 | 0 | | 0 |
-| Violations after detailed routing | routed, sky130hd | flow, CI on f108d74 | 0 | | 0 |
-| Setup and hold slack, slow and fast, 5% derate | routed, sky130hd | flow, CI on f108d74 | | 7.022 ns, 0.147 ns | at least 0 |
+| Logic testbench failures, 2685 cases | RTL in Icarus | logic, CI on a2c14c1 | 0, and 2 listed misses | | 0 |
+| Unknown outputs after reset | RTL in Icarus | reset, CI on a2c14c1 | 0 | | 0 |
+| Violations after detailed routing | routed, sky130hd | flow, CI on a2c14c1 | 0 | | 0 |
+| Setup and hold slack, slow and fast, 5% derate | routed, sky130hd | flow, CI on a2c14c1 | | 7.022 ns, 0.147 ns | at least 0 |
 
 The noise figure is the output noise from .noise, integrated from 1 kHz to 20 MHz, divided by the
 transimpedance at 100 kHz and by the square root of the band. It is an estimate, because ngspice
@@ -186,7 +186,7 @@ in every second slot, so dark samples are read while the code moves. The ambient
 test B is set. A seventh slot follows in the dark. Errors count the samples that the host reads,
 and the residual is the mean output 150 to 350 ns into the seventh slot.
 
-| Figure (track, nominal, all blocks extracted, CI on f108d74) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (track, nominal, all blocks extracted, CI on a2c14c1) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Wrong samples of 24 read, drift +0.5 and -0.5 uA (limit 0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | Residual after the drift, mV, +0.5 and -0.5 uA (limit 15) | 4.06, -2.22 | -0.58, 0.44 | 4.97, -2.55 | 3.10, -1.98 | 0.72, -3.57 |
@@ -295,7 +295,7 @@ follows 400 ns after `done`, then a 1 uA pulse of 400 ns a cycle after the gap, 
 reads `comp` as in the `track` bench, from `done` after the wake through the first dark decision
 after the pulse.
 
-| Figure (modes, nominal, all blocks extracted, 72ac838 and CI on f108d74, the same figures) | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+| Figure (modes, nominal, all blocks extracted, 72ac838 and CI on a2c14c1, the same figures) | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | Self-test errors: step L light, step D dark, `pass` 1, `fault` 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | `sleep` falling to `done`, us | 2.799 | 2.799 | 2.799 | 2.799 | 2.799 | at most 3.0 |
@@ -305,10 +305,10 @@ after the pulse.
 | Code after calibration, after the wake, at step L | 47, 47, 41 | 47, 47, 41 | 47, 47, 41 | 47, 47, 41 | 47, 47, 41 | |
 | Output at step L, less the threshold step, mV | 33.6 | 45.0 | 39.5 | 27.1 | 23.2 | |
 | Threshold step, less the output at step D, mV | 16.8 | 14.1 | 20.4 | 14.2 | 17.7 | |
-| CPU, s, CI on f108d74, eight runs side by side | 92.1 | 70.5 | 69.1 | 96.1 | 77.8 | 180 |
+| CPU, s, CI on a2c14c1, eight runs side by side | 90.5 | 105.0 | 80.8 | 117.4 | 72.4 | 180 |
 
 The step outputs are the mean output over the 50 ns before the edge that registers each step,
-against the threshold steps of the comparator bench on its extraction (CI on f108d74). The
+against the threshold steps of the comparator bench on its extraction (CI on a2c14c1). The
 standby current at ff_hot is over 1 uA, and the row holds it at tt only. It was not traced to its
 devices, and the bias block alone draws 1.35 nA of it (`bias` bench, nominal, lunet_bias extracted,
 on 9da3732, the commit of its sleep switches), against 0.11 nA at tt. The bias outputs return to
@@ -689,14 +689,14 @@ a comparator stuck at either level or DAC groups stuck on the dummy side.
 | sleep_reset | 2 | a reset in sleep with the clock stopped leaves `enable` low, and the wake calibrates |
 | sleep_fault, sleep_overrange | 3 | `fault` and `overrange` held through a sleep |
 
-On commit eb4ef49, and again in CI on f108d74, `sh benches/logic/logic.sh` printed 2685 cases, 0
+On commit eb4ef49, and again in CI on a2c14c1, `sh benches/logic/logic.sh` printed 2685 cases, 0
 failures and 2 listed misses, the same two as before the self-test and sleep. The misses are in the late_slow lane, where a decision taken 50 ns after the code
 change is 0.4 mV short of the settled output and the code ends one off the reference, with the
 residual inside its bound. No re-trim case misses in the late lanes, which decide each test 50 ns
 after its code changed, with `guard` already low. The `reset` bench holds reset from time zero
 with the clock stopped and running, in mid-search, after `done`, during re-trims, self-tests and
 sleeps, with `comp`, `track`, `test` and `sleep` at 0, 1 and x in all 81 pairings, and found no
-unknown output in 6705 samples (eb4ef49 and CI on f108d74). Under reset `enable` follows the inverse of `sleep` by
+unknown output in 6705 samples (eb4ef49 and CI on a2c14c1). Under reset `enable` follows the inverse of `sleep` by
 design, so the bench holds it to that and counts an unknown `enable` only where `sleep` is known. With `track` at x after
 `done` the simulated RTL finishes a running re-trim and starts none, and x on `track` is a fault
 of the host.
@@ -709,7 +709,7 @@ at ss, 1.60 V, -40 C and the fast corner at ff, 1.95 V, -40 C (the nearest Liber
 110 ns from `sleep`, the outputs' 10 ns after its latest change. On commit eb4ef49 synthesis gave
 2441 um2 of cells against 1723 um2 before, placement stopped at 114% of the old 50 x 50 um core,
 and the core was grown to 85 x 85 um, where the placed design takes 2902 um2, 41%. The flow gave,
-there and in CI on f108d74,
+there and in CI on a2c14c1,
 no violation after detailed routing, 7.022 ns of setup slack (the path from `sleep` to `enable`)
 and 0.147 ns of hold slack. Before the self-test and sleep, on commit e9d7180 in CI, it gave 7.844
 ns of setup slack and 0.090 ns of hold slack with 79% of the 50 x 50 um core. The re-trim had
