@@ -211,6 +211,9 @@ the design are known and left as they are:
   85 x 85 um, 41% full (79% of 50 x 50 um before), and routes without violations.
 - The standby current is 0.13 uA at tt, the only corner of its row, and 1.94 uA at ff_hot. The
   ff_hot current was not traced to its devices.
+- In sleep under ambient light, devices of lunet_tia and lunet_dac carry more than the 1.95 V
+  of the kit's range for 1.8 V devices, because `pd` and the op-amp outputs rise above `vdd`
+  (datasheet, section Sleep).
 - A reset released with the bias just turned on, after power-up or after `sleep` falls under
   reset, needs the 1.4 us of the wake wait first. This is a host rule in the datasheet, and no
   bench simulates it: every bench starts from the operating point with the bias settled.

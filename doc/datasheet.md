@@ -257,6 +257,12 @@ values and stops any search, re-trim or self-test. `fault` and `overrange` keep 
 `ib_post` and `ib_buf` to `vss`, `ib_comp` to `vdd`). `ib_dac` floats, because a tied DAC rail
 starts more slowly, and `vref` decays. The outputs are not valid in sleep.
 
+Under ambient light the photocurrent has no path left but the output junctions of the two TIA
+op-amps, so it lifts `pd` and the op-amp outputs above `vdd` until those junctions conduct into
+`vdd`. Devices of lunet_tia and lunet_dac on these nodes then carry more than 1.95 V, the top of
+the kit's range for its 1.8 V FETs (SkyWater SKY130 PDK documentation, device details, 1.8 V
+NMOS and PMOS FET), for as long as the sleep lasts.
+
 To wake, the host runs `clk` again and then drops `sleep`. At the next rising edge `enable` rises,
 lunet_cal waits 14 cycles for the DAC's cascode rail and runs the full search, and `done` rises on
 the 28th rising edge after `sleep` falls. The code from before the sleep is not reused, because
