@@ -292,9 +292,8 @@ of design review U1 and is not simulated.
 The `modes` bench calibrates at 2.7 uA of ambient, inside the failing window of design review U1,
 with reset released at 0.1 us. `sleep` rises after `done` and the clock is held low from 1.92 to
 4.02 us. The ambient source stops from 2.5 us until the clock restarts, because in sleep the
-photocurrent lifts `pd` above `vdd` and returns into `vdd` through the op-amps, which hides the
-standby current, and the charge left on `pd` keeps returning for about 0.6 us after the source
-stops. The standby current is the mean current from `vdd` over the last 0.5 us with the clock
+photocurrent returns into `vdd` through the op-amps (section Sleep), which hides the standby
+current, and the charge left on `pd` keeps returning for about 0.6 us after the source stops. The standby current is the mean current from `vdd` over the last 0.5 us with the clock
 low, 3.52 to 4.02 us, with `ibias` still driven. The clock then restarts, `sleep` falls at
 4.052 us, and the wake residual is the mean output 150 to 350 ns after `done`. A self-test gap
 follows 400 ns after `done`, then a 1 uA pulse of 400 ns a cycle after the gap, and the host
